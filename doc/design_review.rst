@@ -1,0 +1,146 @@
+.. ==============================================================================
+.. design_review.rst        Plan review findings and the tests covering them
+.. ==============================================================================
+
+====================
+bukref design review
+====================
+
+The plan of the first release was examined against its requirements before any design work, as
+"Design review of the first-release plan" records. Each of its eleven findings changed the plan, and
+each is tied here to the test or sign-off run that catches it. Section numbers in the tables refer to
+"bukref architecture".
+
+The project has built the repository, CI around the ``signoff`` command and the npn array (leaf
+cells, the tiler in Magic and the tiler tests). The drc, lvs and pex checks of the npn array pass in
+sign-off. Every other test and run below comes with a later part.
+
+1 Findings of the first review
+==============================
+
+The table below gives each finding with its fix in the plan and the test or run that covers it. A
+pending test or run comes with the part named, and its row stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and its state
+   * - 1
+     - The core current in Rs was left out, so 3 uA in Rp gave VREF near 1.86 V.
+     - high
+     - Full VREF expression in the sizing, Rp current of about 5 uA in the budget (section 2.2).
+     - Sizing test against an ideal-op-amp simulation, row idd_3v3 at fast and 125 C.
+       Pending until sizing and the bandgap netlist and benches (tc, line, psrr, startup).
+   * - 2
+     - The kit npn13G2 is not an ideal Meijer device, and one eta for all currents stops the fit.
+     - high
+     - Fits per current density, n(T) from an 8:1 pair, dVBE curvature (sections 3.2 and 2.5).
+     - Fit tests at the unit currents (at most 100 uV), row prediction (at most 3 mV).
+       Pending until kit extraction and fits, sizing and the bandgap netlist and benches.
+   * - 3
+     - Steps read files that later steps write, and CI made two sign-off passes.
+     - high
+     - No step reads a later one, one sign-off pass in CI (section 1).
+     - ``.ci/run`` on a clean clone runs the steps once, in order. The Makefile follows the step
+       order. Only the layout and sign-off steps exist today. The others come with kit extraction
+       and fits, sizing, and the bandgap netlist and benches.
+   * - 4
+     - A flipped sign of beta2 could not fail either reproduction case.
+     - high
+     - Reproduction cases through equations (41) and (44) (section 4).
+     - Reproduction test and its [[fault]] entry. Pending until theory code and reproduction
+       tests.
+   * - 5
+     - The mismatch TC row fails at M = 16.
+     - high
+     - Full sensitivity, M chosen for the bow plus 3.2 sigma at most 40 ppm/C (section 2.6).
+     - Rows tc_box_mc and vref_sigma. Pending until sizing and the bandgap netlist and benches.
+   * - 6
+     - Swapped R1 and R2 types left vref_27c passing.
+     - high
+     - Swap planted in the netlist writer and the tiler with the drawn geometry kept (section 4).
+     - The two [[fault]] entries for the swap. Pending until the bandgap netlist and benches
+       (writer) and resistor strips (tiler).
+   * - 7
+     - A deleted ring around the npn array was not caught.
+     - high
+     - Deletion planted on a ring that is the only tie of its devices (section 4).
+     - The guard-ring [[fault]] entry, the own LU.b script's tests. Pending until guard rings and
+       the own LU.b script.
+   * - 8
+     - sigma(VREF) came to about 10.5 mV at M = 16.
+     - medium
+     - Load mirror and resistor ratios budgeted with the full gain (section 2.6).
+     - Row vref_sigma. Pending until op-amp and start-up and the bandgap netlist and benches.
+   * - 9
+     - Offset drift of a fixed output stage cost about 7 ppm/C.
+     - medium
+     - Tail and output-stage currents track the core current (section 2.3).
+     - Rows tc_box_typ and tc_box_stretch. Pending until op-amp and start-up and the bandgap
+       netlist and benches.
+   * - 10
+     - The loop factor was overstated about 3.4 times.
+     - medium
+     - Loop factor from VT/I of the group, gain and crossover set from it (sections 2.1 and 2.3).
+     - Rows line_reg and psrr_1k. Pending until op-amp and start-up and the bandgap netlist and
+       benches.
+   * - 11
+     - Nothing held sg13_lv_nmos to its 1.32 V rating.
+     - medium
+     - The start-up bench prints lv_vmax (section 2.3).
+     - Row lv_mos, startup.lv_vmax at most 1.32 V at -40, 27 and 125 C. Written in the sign-off
+       configuration. Pending until the startup bench exists (bandgap netlist and benches).
+
+The [[fault]] entries of findings 4 and 6 are added with their parts, the theory code for beta2 and
+the netlist writer and the tiler for the swap. Note that the npn array cannot carry the fault of
+finding 7. Its kit cell has its own substrate ring, and the array's leaf cells tie that ring to VSS
+with a substrate contact. The planted deletion therefore belongs to the ring of an op-amp group,
+which comes with the guard rings and the own LU.b script.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification found the two cases below. Both are entered
+because they hold for the plan as written. Neither has been simulated here yet.
+
+2.1 Case A, a reference that never starts
+-----------------------------------------
+
+If VREF stays near 0 V after the supply ramp, t_settle_us is near 0 and npn_vmax and lv_vmax are
+low, so every start-up row passes. An adverse op-amp offset of 3 sigma (about 1.8 mV with
+Ra = 9 kohm) can hold the core off until I1 - I2 exceeds about 0.2 uA. A start-up circuit that
+releases too early then lets the core fall back, and the start-up bench of the plan runs no mismatch.
+The startup bench will print vref_final, the value of VREF at the end of the run, and two rows now
+hold it. The start-up circuit must release only once the core current difference is past the worst
+case of the offset. Neither the bench nor the circuit is built yet, so both rows fail and stand in
+signoff/pending until the startup bench exists.
+
+2.2 Case B, loop stability under load
+-------------------------------------
+
+No binding row covers the stability of the loop, and the plan states no capacitive load on VREF.
+DC sweeps and an AC run at 1 kHz can look normal on an unstable loop. With 1 nF on VREF and a driver
+of about 0.3 mS, the output pole sits near 48 kHz and the phase margin near 16 degrees.
+The allowed load on VREF is now 0 to 100 pF, and the datasheet will print it. The row phase_margin
+holds the phase margin at 45 degrees or more at both ends of that range. A stability bench measures
+it and comes with the bandgap netlist and benches. It is not built yet, and the row stands in
+signoff/pending until then.
+
+2.3 Added rows
+--------------
+
+The table below lists the rows that the two cases add to the project's sign-off configuration.
+
+=============  ==================  ===============  ===========================================
+Row            Figure              Limit            Conditions
+=============  ==================  ===============  ===========================================
+vref_final     startup.vref_final  1.17 to 1.23 V   -40, 27 and 125 C, every corner
+vref_final_mc  startup.vref_final  1.17 to 1.23 V   each of the 40 mismatch samples
+phase_margin   stab.pm_deg         at least 45 deg  VREF loaded by 0 and by 100 pF, at -40, 27
+                                                    and 125 C, every corner
+=============  ==================  ===============  ===========================================

@@ -1,0 +1,10 @@
+# ==============================================================================
+# pkgIndex.tcl             Package index of the bukref tool
+# ==============================================================================
+
+package ifneeded bukref 0.1 [list apply {{dir} {
+    source [file join $dir spec.tcl]
+    source [file join $dir qarray.tcl]
+    source [file join $dir tiler.tcl]
+    package provide bukref 0.1
+}} $dir]

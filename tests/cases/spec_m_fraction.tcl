@@ -1,0 +1,2 @@
+# M that is not a whole number
+set M 2.5

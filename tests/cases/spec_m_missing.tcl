@@ -1,0 +1,2 @@
+# spec with no M
+set block bukref_bandgap

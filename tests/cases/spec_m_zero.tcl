@@ -1,0 +1,2 @@
+# M of zero, which no array can hold
+set M 0

@@ -1,0 +1,94 @@
+<!-- ======================================================================== -->
+<!-- README.md                bukref, bandgap sizing tool for IHP SG13G2       -->
+<!-- ======================================================================== -->
+
+# bukref
+
+bukref sizes a curvature-corrected bandgap reference for the IHP SG13G2 process and builds its
+views. It characterises the kit's npn13G2 and resistors with ngspice, applies the analysis of
+"Low cost curvature correction of bandgap references for integrated sensors" to an anti-series
+virtual-resistor bandgap, writes the netlist and testbenches, tiles hand-drawn Magic leaf cells into
+the layout, and emits LEF, a Verilog-A model and a datasheet. The `signoff` command judges every
+view that bukref builds.
+
+## 1 Block
+
+The first block is `bukref_bandgap`, a 1.2 V reference on a 2.7 to 3.6 V supply from -40 to
+125 C. Its specification rows (VREF at 27 C, box-method TC, line regulation, PSRR, supply current
+and npn junction voltage) are held in `signoff/bandgap.limits.toml`, which is copied from the
+project's locked specification and never edited here.
+
+The ports of the bandgap are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD  | supply | 2.7 to 3.6 V |
+| VREF | output | reference voltage, 0 to 100 pF of load |
+| VSS  | supply | ground and substrate |
+
+### 1.1 npn array
+
+The 1:8 pair of the core is the cell `bukref_qarray`. It holds M tiles of 3 x 3 npn13G2 units with
+Q2 at the centre of each tile and eight Q1 units around it, so Q1 has 8M units and Q2 has M units,
+and both groups share one centroid. One ring of dummy units, with every terminal on VSS, closes the
+array. M is set in `spec/bandgap.tcl` (64 until the sizing step chooses it).
+
+The ports of the array are listed below.
+
+| Port | Layer  | Description |
+|---|---|---|
+| E1  | Metal4 | collector and base of every Q1 unit |
+| E2  | Metal4 | collector and base of every Q2 unit |
+| VSS | Metal2 | emitters and substrate ties |
+
+## 2 Use
+
+On a fresh machine two commands do all the set-up and work. `make` runs the main job from the
+default specification `spec/bandgap.tcl` and signs it off. `make test` runs the tool's own tests,
+builds every step and runs one whole sign-off pass, and ends with a line `N passed, N failed`.
+
+```
+make
+make test
+```
+
+The steps follow one order, and no step reads a file that a later one writes.
+
+| Step | Command | Writes | State |
+|---|---|---|---|
+| 1 Kit runs    | `bukref extract`  | `build/extract/`           | not built yet |
+| 2 Fits        | `bukref fit`      | `kit/sg13g2.tcl`           | not built yet |
+| 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`   | not built yet |
+| 4 Netlist     | `bukref netlist`  | `netlist/`, `benches/`     | not built yet |
+| 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array |
+| 6 Views       | `bukref views`    | `lef/`, `va/`              | not built yet |
+| 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
+| 8 Datasheet   | `bukref datasheet` | `doc/datasheet.rst`       | not built yet |
+
+The layout step also writes the array's schematic into `build/netlist/`. After a deliberate change,
+`make commit-views` copies it over the committed `netlist/bukref_qarray.spice`, which sign-off
+compares with the rebuilt one.
+
+## 3 Tools
+
+bukref needs the tools below on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Use |
+|---|---|
+| Tcl 8.6 with tcllib | the tool itself and its tests |
+| ngspice | kit characterisation and benches |
+| Magic | leaf cells, tiling and GDS |
+| KLayout | the kit's DRC deck and the project's own rule scripts |
+| Netgen | LVS, run by `signoff` |
+| `signoff` | the project's sign-off |
+
+`signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason, and the
+block is not signed off.
+
+## 4 Status
+
+The npn array is built and its drc, lvs and pex pass in sign-off. Every other part of the
+specification, and every specification row, stands in `signoff/pending` until it is built and met.
+The findings of the plan's design review and the cases of its second review are tracked in
+`doc/design_review.rst`.
