@@ -1,9 +1,8 @@
 # ==============================================================================
 # Makefile                 Steps of the bandgap flow
 # ==============================================================================
-# Each step reads only what an earlier one wrote. Steps 1 to 4 and 6 to 8
-# (extract, fit, size, netlist, views, datasheet) are not built yet and stand
-# in signoff/pending.
+# Each step reads only what an earlier one wrote. Steps 3, 4, 6 and 8 (size,
+# netlist, views, datasheet) are not built yet and stand in signoff/pending.
 
 BUKREF  = bin/bukref
 SPEC    = spec/bandgap.tcl
@@ -11,9 +10,24 @@ CONFIG  = signoff/bandgap.toml
 LEAVES  = $(wildcard layout/leaf/*.mag)
 TOOL    = $(wildcard tcl/bukref/*.tcl) $(BUKREF)
 
-.PHONY: all layout signoff test unit commit-views lock clean
+.PHONY: all extract fit layout signoff test unit commit-views lock clean
 
 all: signoff
+
+# ------------------------------------------------------------------------------
+# Steps 1 and 2: kit runs and fits
+# ------------------------------------------------------------------------------
+
+extract: build/extract/done
+
+build/extract/done: $(SPEC) $(TOOL)
+	$(BUKREF) extract --spec $(SPEC)
+	touch $@
+
+fit: kit/sg13g2.tcl
+
+kit/sg13g2.tcl: build/extract/done
+	$(BUKREF) fit --spec $(SPEC) --out $@
 
 # ------------------------------------------------------------------------------
 # Step 5: layout
@@ -35,11 +49,14 @@ signoff: layout
 # Tests
 # ------------------------------------------------------------------------------
 # The tool's own tests, then the steps, then one whole sign-off pass. Every
-# stage is run and tallied, and the target fails if any stage failed.
+# stage is run and tallied, and the target fails if any stage failed. The fit
+# goes to build/kit, where sign-off compares it with the committed kit file.
 
 test:
 	@rm -rf build/test && mkdir -p build/test
 	@tests/stage unit    tclsh tests/all.tcl -results build/test/results
+	@tests/stage extract $(BUKREF) extract --spec $(SPEC)
+	@tests/stage fit     $(BUKREF) fit --spec $(SPEC) --out build/kit/sg13g2.tcl
 	@tests/stage layout  $(BUKREF) layout --spec $(SPEC)
 	@tests/stage signoff signoff run $(CONFIG)
 	@tests/tally

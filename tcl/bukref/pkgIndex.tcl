@@ -4,6 +4,10 @@
 
 package ifneeded bukref 0.1 [list apply {{dir} {
     source [file join $dir spec.tcl]
+    source [file join $dir kit.tcl]
+    source [file join $dir ngspice.tcl]
+    source [file join $dir extract.tcl]
+    source [file join $dir fit.tcl]
     source [file join $dir qarray.tcl]
     source [file join $dir tiler.tcl]
     package provide bukref 0.1

@@ -1,0 +1,404 @@
+# ==============================================================================
+# fit.tcl                  Fits of the kit's npn and resistors
+# ==============================================================================
+
+package require math::linearalgebra
+
+namespace eval bukref::fit {
+    namespace export least_squares vbe emission resistor run
+}
+
+# ------------------------------------------------------------------------------
+# Least squares
+# ------------------------------------------------------------------------------
+# Columns are scaled to unit peak before the solve, because the (T - T0)^2
+# column is some 10^4 times larger than the others. Returns the coefficients
+# and the residuals.
+
+proc bukref::fit::least_squares {columns values} {
+    set scales {}
+    set scaled {}
+    foreach column $columns {
+        set peak 0.0
+        foreach value $column {
+            set peak [expr {max($peak, abs($value))}]
+        }
+        if {$peak == 0.0} {
+            error "a fit column is all zero"
+        }
+        lappend scales $peak
+        set column_scaled {}
+        foreach value $column {
+            lappend column_scaled [expr {$value / $peak}]
+        }
+        lappend scaled $column_scaled
+    }
+
+    set matrix [math::linearalgebra::transpose $scaled]
+    set solution [math::linearalgebra::leastSquaresSVD $matrix $values]
+    set coefficients {}
+    foreach value $solution scale $scales {
+        lappend coefficients [expr {$value / $scale}]
+    }
+
+    set residuals {}
+    set row 0
+    foreach value $values {
+        set model 0.0
+        foreach column $columns coefficient $coefficients {
+            set model [expr {$model + [lindex $column $row] * $coefficient}]
+        }
+        lappend residuals [expr {$value - $model}]
+        incr row
+    }
+    return [list $coefficients $residuals]
+}
+
+proc bukref::fit::worst {residuals} {
+    set peak 0.0
+    foreach value $residuals {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    return $peak
+}
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+# Meijer fit of VBE(T) with the c2 term. currents holds IC(T) for each
+# temperature, or is empty for a constant current. eta_eff is the eta of a
+# plain Meijer device with the same curvature at T0.
+proc bukref::fit::vbe {temps vbe {currents {}}} {
+    set k_over_q $bukref::kit::k_over_q
+    set T0 $bukref::kit::T0
+    if {[llength $temps] != [llength $vbe] || [llength $temps] < 5} {
+        error "a VBE fit needs five or more temperatures, one VBE each"
+    }
+    set current_T0 ""
+    if {[llength $currents] > 0} {
+        set current_T0 [current_at_T0 $temps $currents]
+    }
+
+    set falling {}
+    set rising {}
+    set curvature {}
+    set square {}
+    set values {}
+    set row 0
+    foreach temp $temps value $vbe {
+        set T [expr {$temp + 273.15}]
+        set VT [expr {$k_over_q * $T}]
+        lappend falling [expr {1.0 - $T / $T0}]
+        lappend rising [expr {$T / $T0}]
+        lappend curvature [expr {-$VT * log($T / $T0)}]
+        lappend square [expr {($T - $T0) ** 2}]
+        set current_term 0.0
+        if {$current_T0 ne ""} {
+            set current_term [expr {$VT * log([lindex $currents $row] / $current_T0)}]
+        }
+        lappend values [expr {$value - $current_term}]
+        incr row
+    }
+
+    lassign [least_squares [list $falling $rising $curvature $square] $values] coefficients residuals
+    lassign $coefficients vg0 vbe0 eta c2
+    set eta_eff [expr {$eta - 2.0 * $c2 * $T0 / $k_over_q}]
+    return [dict create eta $eta vg0 $vg0 c2 $c2 vbe0 $vbe0 eta_eff $eta_eff \
+        residual [worst $residuals]]
+}
+
+# Current at T0 by linear interpolation of the grid
+proc bukref::fit::current_at_T0 {temps currents} {
+    set t0 [expr {$bukref::kit::T0 - 273.15}]
+    foreach low [lrange $temps 0 end-1] high [lrange $temps 1 end] \
+            current_low [lrange $currents 0 end-1] current_high [lrange $currents 1 end] {
+        if {$low <= $t0 && $t0 <= $high} {
+            return [expr {$current_low + ($current_high - $current_low) * ($t0 - $low) / ($high - $low)}]
+        }
+    }
+    error "the temperature grid does not hold T0"
+}
+
+# Emission coefficient n(T) = n0 + n1 (T - T0) from dVBE = n(T) VT ln r,
+# where r is the ratio of current densities that the junctions carry (8 for
+# an ideal pair, less where the Q1 group loses current to the substrate)
+proc bukref::fit::emission {temps dvbe {ratios {}}} {
+    set k_over_q $bukref::kit::k_over_q
+    set T0 $bukref::kit::T0
+    if {[llength $temps] != [llength $dvbe] || [llength $temps] < 3} {
+        error "an emission fit needs three or more temperatures, one dVBE each"
+    }
+    if {[llength $ratios] == 0} {
+        set ratios [lrepeat [llength $temps] 8.0]
+    }
+    if {[llength $ratios] != [llength $temps]} {
+        error "an emission fit needs one current ratio for each temperature"
+    }
+    set constant {}
+    set slope {}
+    foreach temp $temps ratio $ratios {
+        if {$ratio <= 1.0} {
+            error "the current ratio of the pair is $ratio, not above 1"
+        }
+        set T [expr {$temp + 273.15}]
+        set step [expr {$k_over_q * $T * log($ratio)}]
+        lappend constant $step
+        lappend slope [expr {$step * ($T - $T0)}]
+    }
+    lassign [least_squares [list $constant $slope] $dvbe] coefficients residuals
+    lassign $coefficients n0 n1
+    return [dict create n0 $n0 n1 $n1 residual [worst $residuals]]
+}
+
+# R(T) = R0 (1 + TC1 (T - T0) + TC2 (T - T0)^2); the residual is relative to R0
+proc bukref::fit::resistor {temps resistance} {
+    set T0 $bukref::kit::T0
+    if {[llength $temps] != [llength $resistance] || [llength $temps] < 4} {
+        error "a resistor fit needs four or more temperatures, one R each"
+    }
+    set constant {}
+    set linear {}
+    set square {}
+    foreach temp $temps {
+        set delta [expr {$temp + 273.15 - $T0}]
+        lappend constant 1.0
+        lappend linear $delta
+        lappend square [expr {$delta ** 2}]
+    }
+    lassign [least_squares [list $constant $linear $square] $resistance] coefficients residuals
+    lassign $coefficients r0 slope bow
+    return [dict create r0 $r0 tc1 [expr {$slope / $r0}] tc2 [expr {$bow / $r0}] \
+        residual [expr {[worst $residuals] / $r0}]]
+}
+
+# Stops on a current that is not positive
+proc bukref::fit::positive {values what path} {
+    foreach value $values {
+        if {$value <= 0.0} {
+            error "$path: the $what is $value, not positive"
+        }
+    }
+}
+
+# Stops when a fit leaves more than its limit
+proc bukref::fit::gate {fit limit what path} {
+    set residual [dict get $fit residual]
+    if {$residual > $limit} {
+        error "$path: the fit of $what leaves a residual of [format %.4g $residual], above [format %g $limit]"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Fits of the extraction runs
+# ------------------------------------------------------------------------------
+
+proc bukref::fit::run {spec spec_path build out command} {
+    set temp_range {-40 125}
+    if {[dict exists $spec temp_range]} {
+        set temp_range [dict get $spec temp_range]
+    }
+    set temps [bukref::kit::temperatures $temp_range]
+    set names {}
+    foreach current $bukref::kit::currents {
+        lappend names [bukref::extract::current_name $current]
+    }
+
+    set vbe_fits {}
+    set emission_fits {}
+    set resistor_fits {}
+    set leakages {}
+    foreach corner $bukref::kit::hbt_corners {
+        # VBE, with the emitter current that the junction carries
+        set path [file join $build vbe_$corner vbe.txt]
+        set columns {}
+        foreach name [concat $names ptat] {
+            lappend columns v(n$name) i(v$name)
+        }
+        set table [bukref::ngspice::read_table $path $columns $temps]
+        foreach current [concat $bukref::kit::currents ptat] name [concat $names ptat] {
+            set emitter [dict get $table i(v$name)]
+            positive $emitter "emitter current at $name" $path
+            set fit [vbe $temps [dict get $table v(n$name)] $emitter]
+            set what [expr {$current eq "ptat" ? "the PTAT current" : $name}]
+            gate $fit $bukref::kit::voltage_residual "VBE at $what, hbt_$corner" $path
+            lappend vbe_fits $corner $current $fit
+        }
+
+        # Leakage of one unit at the lowest current and the top temperature
+        set lowest [lindex $bukref::kit::currents 0]
+        set emitter [lindex [dict get $table i(v[lindex $names 0])] end]
+        lappend leakages $corner [lindex $temps end] [expr {$lowest - $emitter}]
+
+        # dVBE, against the ratio of the emitter currents
+        set path [file join $build dvbe_$corner dvbe.txt]
+        set columns {}
+        foreach name $names {
+            lappend columns v(e1_$name) v(e2_$name) i(v1_$name) i(v2_$name)
+        }
+        set table [bukref::ngspice::read_table $path $columns $temps]
+        foreach current $bukref::kit::currents name $names {
+            set dvbe {}
+            set ratios {}
+            positive [dict get $table i(v1_$name)] "emitter current of Q1 at $name" $path
+            positive [dict get $table i(v2_$name)] "emitter current of Q2 at $name" $path
+            foreach v1 [dict get $table v(e1_$name)] v2 [dict get $table v(e2_$name)] \
+                    i1 [dict get $table i(v1_$name)] i2 [dict get $table i(v2_$name)] {
+                lappend dvbe [expr {$v2 - $v1}]
+                lappend ratios [expr {8.0 * $i2 / $i1}]
+            }
+            set fit [emission $temps $dvbe $ratios]
+            gate $fit $bukref::kit::voltage_residual "dVBE at $name, hbt_$corner" $path
+            lappend emission_fits $corner $current $fit
+        }
+    }
+
+    foreach corner $bukref::kit::res_corners {
+        set path [file join $build res_$corner res.txt]
+        set columns {}
+        foreach {type width length current} $bukref::kit::strips {
+            lappend columns v(n$type)
+        }
+        set table [bukref::ngspice::read_table $path $columns $temps]
+        foreach {type width length current} $bukref::kit::strips {
+            set resistance {}
+            foreach voltage [dict get $table v(n$type)] {
+                lappend resistance [expr {$voltage / $current}]
+            }
+            set fit [resistor $temps $resistance]
+            gate $fit $bukref::kit::resistor_residual "R of $type, res_$corner" $path
+            lappend resistor_fits $type $corner $fit
+        }
+    }
+
+    set text [kit_file $vbe_fits $emission_fits $resistor_fits $leakages $command]
+    file mkdir [file dirname $out]
+    set temporary $out.tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $out
+    return $out
+}
+
+# ------------------------------------------------------------------------------
+# Kit file
+# ------------------------------------------------------------------------------
+
+proc bukref::fit::kit_file {vbe_fits emission_fits resistor_fits leakages command} {
+    set rule "# [string repeat - 78]"
+    set lines {}
+    lappend lines "# [string repeat = 78]"
+    lappend lines [format "# %-24s %s" sg13g2.tcl "Fitted parameters of the IHP SG13G2 kit"]
+    lappend lines "# [string repeat = 78]"
+    lappend lines "# Generated by `$command` from the runs of `bin/bukref extract`. Do not edit."
+    lappend lines ""
+    lappend lines [format "set T0 %s" $bukref::kit::T0]
+    lappend lines ""
+
+    # VBE
+    lappend lines $rule
+    lappend lines "# VBE of a unit npn13G2"
+    lappend lines $rule
+    lappend lines "# Meijer fit with c2, on the emitter current that the junction carries. eta_eff"
+    lappend lines "# is the eta of a plain Meijer device with the same curvature at T0. The current"
+    lappend lines "# is the source current in A, voltages are in V and the residual in uV."
+    lappend lines ""
+    lappend lines [format "#   %-6s %-8s %8s %9s %12s %9s %8s %9s" \
+        corner current eta vg0 c2 vbe0 eta_eff residual]
+    set worst_vbe {0 "" ""}
+    foreach {corner current fit} $vbe_fits {
+        dict with fit {
+            lappend lines [format "vbe %-6s %-8s %8.4f %9.6f %12.5e %9.6f %8.4f %9.2f" \
+                $corner [current_text $current] $eta $vg0 $c2 $vbe0 $eta_eff [expr {$residual * 1e6}]]
+            if {$residual > [lindex $worst_vbe 0]} {
+                set worst_vbe [list $residual $corner $current]
+            }
+        }
+    }
+    lappend lines ""
+
+    # Emission coefficient
+    lappend lines $rule
+    lappend lines "# Emission coefficient of an 8:1 pair"
+    lappend lines $rule
+    lappend lines "# n(T) = n0 + n1 (T - T0) from dVBE = n(T) VT ln r, where r is 8 times the ratio"
+    lappend lines "# of the emitter currents of Q2 and the Q1 group. n1 in 1/K, residual in uV."
+    lappend lines ""
+    lappend lines [format "#        %-6s %-8s %9s %12s %9s" corner current n0 n1 residual]
+    set worst_emission {0 "" ""}
+    foreach {corner current fit} $emission_fits {
+        dict with fit {
+            lappend lines [format "emission %-6s %-8s %9.6f %12.5e %9.2f" \
+                $corner [current_text $current] $n0 $n1 [expr {$residual * 1e6}]]
+            if {$residual > [lindex $worst_emission 0]} {
+                set worst_emission [list $residual $corner $current]
+            }
+        }
+    }
+    lappend lines ""
+
+    # Leakage
+    lappend lines $rule
+    lappend lines "# Collector-substrate leakage of one unit"
+    lappend lines $rule
+    lappend lines "# Source current less emitter current at the lowest current of the grid."
+    lappend lines ""
+    lappend lines [format "#       %-6s %6s %12s" corner temp_C leakage_A]
+    foreach {corner temp leakage} $leakages {
+        lappend lines [format "leakage %-6s %6s %12.4e" $corner $temp $leakage]
+    }
+    lappend lines ""
+
+    # Resistors
+    lappend lines $rule
+    lappend lines "# Resistor strips"
+    lappend lines $rule
+    lappend lines "# R(T) = R0 (1 + TC1 (T - T0) + TC2 (T - T0)^2). R0 in ohm, TC1 in ppm/K,"
+    lappend lines "# TC2 in ppm/K2, residual in ppm of R0."
+    lappend lines ""
+    lappend lines [format "#        %-6s %-6s %8s %6s %12s %10s %8s %9s" \
+        type corner w_um l_um r0 tc1 tc2 residual]
+    set worst_resistor {0 "" ""}
+    foreach {type corner fit} $resistor_fits {
+        set strip [lsearch -inline -exact -index 0 [strips] $type]
+        lassign $strip type width length
+        dict with fit {
+            lappend lines [format "resistor %-6s %-6s %8.2f %6.2f %12.3f %10.2f %8.4f %9.3f" \
+                $type $corner $width $length $r0 [expr {$tc1 * 1e6}] [expr {$tc2 * 1e6}] \
+                [expr {$residual * 1e6}]]
+            if {$residual > [lindex $worst_resistor 0]} {
+                set worst_resistor [list $residual $corner $type]
+            }
+        }
+    }
+    lappend lines ""
+
+    # Worst of each kind
+    lappend lines $rule
+    lappend lines "# Worst residuals"
+    lappend lines $rule
+    lappend lines ""
+    lassign $worst_vbe residual corner current
+    lappend lines [format "worst vbe      %9.2f uV  %-6s %s" [expr {$residual * 1e6}] $corner [current_text $current]]
+    lassign $worst_emission residual corner current
+    lappend lines [format "worst emission %9.2f uV  %-6s %s" [expr {$residual * 1e6}] $corner [current_text $current]]
+    lassign $worst_resistor residual corner type
+    lappend lines [format "worst resistor %9.3f ppm %-6s %s" [expr {$residual * 1e6}] $corner $type]
+    return "[join $lines \n]\n"
+}
+
+proc bukref::fit::strips {} {
+    set rows {}
+    foreach {type width length current} $bukref::kit::strips {
+        lappend rows [list $type $width $length $current]
+    }
+    return $rows
+}
+
+proc bukref::fit::current_text {current} {
+    if {$current in {ptat ""}} {
+        return [expr {$current eq "" ? "none" : $current}]
+    }
+    return [format %.3g $current]
+}

@@ -1,0 +1,2 @@
+# a kit that this machine does not have
+set kit nokit

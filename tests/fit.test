@@ -1,0 +1,319 @@
+# ==============================================================================
+# fit.test                 Tests of the kit runs and fits
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require bukref
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+proc bukref {args} {
+    set code 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $code [lindex [split [string trim $output] \n] end]]
+}
+
+set temps [bukref::kit::temperatures {-40 125}]
+set k_over_q $bukref::kit::k_over_q
+set T0 $bukref::kit::T0
+
+# Meijer VBE(T) of known parameters, with an optional current law
+proc synthetic_vbe {eta vg0 vbe0 c2 {currents {}}} {
+    set values {}
+    set row 0
+    foreach temp $::temps {
+        set T [expr {$temp + 273.15}]
+        set VT [expr {$::k_over_q * $T}]
+        set value [expr {$vg0 * (1 - $T / $::T0) + $vbe0 * $T / $::T0 \
+            - $eta * $VT * log($T / $::T0) + $c2 * ($T - $::T0) ** 2}]
+        if {[llength $currents] > 0} {
+            set value [expr {$value + $VT * log([lindex $currents $row] / 5e-6)}]
+        }
+        lappend values $value
+        incr row
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Fits of synthetic curves
+# ------------------------------------------------------------------------------
+
+test vbe-1 {a plain Meijer curve gives back eta and Vg0} -body {
+    set fit [bukref::fit::vbe $temps [synthetic_vbe 3.6 1.12 0.70 0.0]]
+    list [expr {abs([dict get $fit eta] - 3.6) < 0.01}] \
+        [expr {abs([dict get $fit vg0] - 1.12) < 1e-4}] \
+        [expr {[dict get $fit residual] < 1e-6}]
+} -result {1 1 1}
+
+test vbe-2 {a curve with c2 gives back eta, Vg0 and c2} -body {
+    set fit [bukref::fit::vbe $temps [synthetic_vbe 1.9 1.04 0.60 -3.5e-7]]
+    list [expr {abs([dict get $fit eta] - 1.9) < 0.01}] \
+        [expr {abs([dict get $fit vg0] - 1.04) < 1e-4}] \
+        [expr {abs([dict get $fit c2] + 3.5e-7) < 1e-9}]
+} -result {1 1 1}
+
+test vbe-3 {eta_eff carries the curvature of c2} -body {
+    set fit [bukref::fit::vbe $temps [synthetic_vbe 1.9 1.04 0.60 -3.5e-7]]
+    format %.4f [dict get $fit eta_eff]
+} -result [format %.4f [expr {1.9 + 2 * 3.5e-7 * 300.15 / (1.380649e-23 / 1.602176634e-19)}]]
+
+test vbe-4 {a PTAT current is taken out before the fit} -body {
+    set currents {}
+    foreach temp $temps {
+        lappend currents [expr {5e-6 * ($temp + 273.15) / $T0}]
+    }
+    set fit [bukref::fit::vbe $temps [synthetic_vbe 3.3 1.15 0.68 0.0 $currents] $currents]
+    list [expr {abs([dict get $fit eta] - 3.3) < 0.01}] \
+        [expr {abs([dict get $fit vg0] - 1.15) < 1e-4}]
+} -result {1 1}
+
+test emission-1 {dVBE of a known n(T) gives back n0 and n1} -body {
+    set dvbe {}
+    foreach temp $temps {
+        set T [expr {$temp + 273.15}]
+        lappend dvbe [expr {(1.018 + 1.5e-4 * ($T - $T0)) * $k_over_q * $T * log(8.0)}]
+    }
+    set fit [bukref::fit::emission $temps $dvbe]
+    list [format %.6f [dict get $fit n0]] [format %.3e [dict get $fit n1]]
+} -result {1.018000 1.500e-04}
+
+test emission-2 {a measured current ratio replaces ln 8} -body {
+    set dvbe {}
+    set ratios {}
+    foreach temp $temps {
+        set T [expr {$temp + 273.15}]
+        set ratio [expr {8.0 * (1.0 + 0.001 * ($T - 233.15))}]
+        lappend ratios $ratio
+        lappend dvbe [expr {1.02 * $k_over_q * $T * log($ratio)}]
+    }
+    set fit [bukref::fit::emission $temps $dvbe $ratios]
+    list [format %.6f [dict get $fit n0]] [expr {abs([dict get $fit n1]) < 1e-9}]
+} -result {1.020000 1}
+
+test emission-3 {a ratio of 1 or less is refused} -body {
+    bukref::fit::emission {0 50 100} {0.05 0.06 0.07} {8 1.0 8}
+} -returnCodes error -result {the current ratio of the pair is 1.0, not above 1}
+
+test resistor-1 {a known TC1 and TC2 come back} -body {
+    set resistance {}
+    foreach temp $temps {
+        set delta [expr {$temp + 273.15 - $T0}]
+        lappend resistance [expr {1000.0 * (1 + 170e-6 * $delta + 0.4e-6 * $delta ** 2)}]
+    }
+    set fit [bukref::fit::resistor $temps $resistance]
+    list [format %.3f [dict get $fit r0]] [format %.2f [expr {[dict get $fit tc1] * 1e6}]] \
+        [format %.3f [expr {[dict get $fit tc2] * 1e6}]]
+} -result {1000.000 170.00 0.400}
+
+# ------------------------------------------------------------------------------
+# Residual limit
+# ------------------------------------------------------------------------------
+# A wobble that no fit term can follow is scaled so that the fit leaves just
+# over or just under the limit.
+
+proc wobbled {worst} {
+    set clean [synthetic_vbe 3.6 1.12 0.70 0.0]
+    set wobble {}
+    set index 0
+    foreach value $clean {
+        lappend wobble [expr {sin(1.7 * $index) * 1e-4}]
+        incr index
+    }
+    set plain [dict get [bukref::fit::vbe $::temps $wobble] residual]
+    set values {}
+    foreach value $clean delta $wobble {
+        lappend values [expr {$value + $delta * $worst / $plain}]
+    }
+    return [bukref::fit::vbe $::temps $values]
+}
+
+test gate-1 {a fit just past 100 uV stops the tool} -body {
+    bukref::fit::gate [wobbled 100.5e-6] 100e-6 "VBE at 5u, hbt_typ" vbe.txt
+} -returnCodes error -result {vbe.txt: the fit of VBE at 5u, hbt_typ leaves a residual of 0.0001005, above 0.0001}
+
+test gate-2 {a fit just inside 100 uV passes} -body {
+    bukref::fit::gate [wobbled 99.5e-6] 100e-6 "VBE at 5u, hbt_typ" vbe.txt
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Worst of several
+# ------------------------------------------------------------------------------
+
+test worst-1 {the larger residual is taken, larger last} {
+    expr {[bukref::fit::worst {1e-6 -3e-6}] == 3e-6}
+} 1
+
+test worst-2 {the larger residual is taken, larger first} {
+    expr {[bukref::fit::worst {-3e-6 1e-6}] == 3e-6}
+} 1
+
+proc kit_worst {first second} {
+    set vbe [list typ 1e-6 [dict create eta 2 vg0 1 c2 0 vbe0 0.6 eta_eff 4 residual $first] \
+                  bcs 2e-6 [dict create eta 2 vg0 1 c2 0 vbe0 0.6 eta_eff 4 residual $second]]
+    set text [bukref::fit::kit_file $vbe {} {} {} test]
+    regexp -line {^worst vbe .*$} $text line
+    return [regsub -all {\s+} $line { }]
+}
+
+test worst-3 {the kit file names the worst VBE fit, worse one last} {
+    kit_worst 2e-6 5e-6
+} {worst vbe 5.00 uV bcs 2e-06}
+
+test worst-4 {the kit file names the worst VBE fit, worse one first} {
+    kit_worst 5e-6 2e-6
+} {worst vbe 5.00 uV typ 1e-06}
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+test table-1 {a good table is read} -body {
+    dict get [bukref::ngspice::read_table [case table_good.txt] {v(a) v(b)} {-40 -35 -30}] v(b)
+} -result {6.726641907162e-01 6.641485097722e-01 6.560000000000e-01}
+
+test table-2 {a garbled table is refused with its file and line} -body {
+    bukref::ngspice::read_table [case table_garbled.txt] {v(a) v(b)} {-40 -35 -30}
+} -returnCodes error -match glob -result {*table_garbled.txt:3: 'six' is not a number}
+
+test table-3 {a short row is refused with its file and line} -body {
+    bukref::ngspice::read_table [case table_short.txt] {v(a) v(b)} {-40 -35 -30}
+} -returnCodes error -match glob -result {*table_short.txt:3: expected 3 numbers, *}
+
+test table-4 {an empty table is refused} -body {
+    bukref::ngspice::read_table [case table_empty.txt] {v(a) v(b)} {-40 -35 -30}
+} -returnCodes error -match glob -result {*table_empty.txt: the ngspice output is empty}
+
+test table-5 {a missing table is refused} -body {
+    bukref::ngspice::read_table [case table_no_such_file.txt] {v(a) v(b)} {-40 -35 -30}
+} -returnCodes error -match glob -result {*table_no_such_file.txt: no such ngspice output}
+
+test table-6 {a sweep that stops early is refused} -body {
+    bukref::ngspice::read_table [case table_good.txt] {v(a) v(b)} {-40 -35 -30 -25}
+} -returnCodes error -match glob -result {*table_good.txt: expected 4 rows, found 3}
+
+test table-7 {other columns are refused} -body {
+    bukref::ngspice::read_table [case table_good.txt] {v(a) v(c)} {-40 -35 -30}
+} -returnCodes error -match glob -result {*table_good.txt:1: expected the columns 'v(a) v(c)', found 'v(a) v(b)'}
+
+test fit-run-1 {an empty output stops the fit, naming the file} -setup {
+    set build [makeDirectory fit_empty]
+    file mkdir [file join $build vbe_typ]
+    close [open [file join $build vbe_typ vbe.txt] w]
+} -body {
+    bukref::fit::run {kit ihp-sg13g2} spec.tcl $build [file join $build kit.tcl] test
+} -cleanup {
+    removeDirectory fit_empty
+} -returnCodes error -match glob -result {*fit_empty/vbe_typ/vbe.txt: the ngspice output is empty}
+
+# ------------------------------------------------------------------------------
+# ngspice runs and the kit
+# ------------------------------------------------------------------------------
+
+test kit-1 {the made-up kit nokit is refused} -body {
+    bukref::kit::paths nokit
+} -returnCodes error -result {unknown kit 'nokit': bukref knows ihp-sg13g2 only}
+
+test kit-2 {the command line stops on nokit} -body {
+    bukref [file join $root bin bukref] extract --spec [case spec_nokit.tcl]
+} -result {1 {bukref: unknown kit 'nokit': bukref knows ihp-sg13g2 only}}
+
+test kit-3 {a missing kit folder stops the tool} -body {
+    bukref env PDK_ROOT=/nonexistent [file join $root bin bukref] extract
+} -result {1 {bukref: /nonexistent/ihp-sg13g2: not found}}
+
+test kit-4 {a missing ngspice stops the tool} -body {
+    set bin [makeDirectory bin_without_ngspice]
+    file link -symbolic [file join $bin tclsh] [info nameofexecutable]
+    bukref env PATH=$bin [info nameofexecutable] [file join $root bin bukref] extract
+} -cleanup {
+    removeDirectory bin_without_ngspice
+} -result {1 {bukref: ngspice is not on PATH}}
+
+test kit-5 {an ngspice error names the log and line} -setup {
+    set folder [makeDirectory deck_error]
+    file copy -force [case deck_error.sp] $folder
+    set paths [bukref::kit::paths ihp-sg13g2]
+} -body {
+    bukref::ngspice::run [list [file join $folder deck_error.sp]] [dict get $paths spiceinit]
+} -cleanup {
+    removeDirectory deck_error
+} -returnCodes error -match glob -result {*deck_error/deck_error.log:*: Error on line 3 *}
+
+# ------------------------------------------------------------------------------
+# Resistor TCs against the kit's model cards
+# ------------------------------------------------------------------------------
+# The cards give TC1 of 3100, 170 and -2300 ppm/K for rsil, rppd and rhigh.
+# A fresh run of the res deck at typ must come within 5 % of each.
+
+test cards-1 {fitted TC1 at typ matches the model cards within 5 %} -setup {
+    set folder [makeDirectory res_cards]
+    set paths [bukref::kit::paths ihp-sg13g2]
+    lassign [bukref::extract::res_deck typ {-40 125}] text vectors
+    set deck [file join $folder res.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    bukref::ngspice::run [list $deck] [dict get $paths spiceinit]
+    set table [bukref::ngspice::read_table [file join $folder res.txt] $vectors $temps]
+    set result {}
+    foreach {type card} {rsil 3100 rppd 170 rhigh -2300} {
+        set strip [lsearch -inline -exact -index 0 [bukref::fit::strips] $type]
+        set current [lindex $strip 3]
+        set resistance {}
+        foreach voltage [dict get $table v(n$type)] {
+            lappend resistance [expr {$voltage / $current}]
+        }
+        set tc1 [expr {[dict get [bukref::fit::resistor $temps $resistance] tc1] * 1e6}]
+        lappend result $type [expr {abs($tc1 - $card) <= 0.05 * abs($card)}]
+    }
+    set result
+} -cleanup {
+    removeDirectory res_cards
+} -result {rsil 1 rppd 1 rhigh 1}
+
+# The leakage of one unit, taken as source current less emitter current,
+# against a second simulation that reads the substrate current itself
+test leakage-1 {the unit's leakage agrees with its substrate current} -setup {
+    set folder [makeDirectory leakage]
+    set paths [bukref::kit::paths ihp-sg13g2]
+    set deck [file join $folder leakage.sp]
+    set channel [open $deck w]
+    puts $channel "* substrate current of a unit npn13G2 at 10 nA and 125 C"
+    puts $channel ".lib cornerHBT.lib hbt_typ"
+    puts $channel ".temp 125"
+    puts $channel "I1 0 n1 10n"
+    puts $channel "XQ1 n1 n1 s1 b1 npn13G2 Nx=1"
+    puts $channel "V1 s1 0 0"
+    puts $channel "Vb b1 0 0"
+    puts $channel ".control"
+    puts $channel "op"
+    puts $channel "echo substrate = \$&i(vb) > leakage.txt"
+    puts $channel "echo emitter = \$&i(v1) >> leakage.txt"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+} -body {
+    bukref::ngspice::run [list $deck] [dict get $paths spiceinit]
+    set channel [open [file join $folder leakage.txt] r]
+    set text [read $channel]
+    close $channel
+    regexp {substrate = (\S+)} $text -> substrate
+    regexp {emitter = (\S+)} $text -> emitter
+    set leakage [expr {10e-9 - $emitter}]
+    list [expr {$leakage > 0}] [expr {abs($substrate - $leakage) <= 0.05 * $leakage}]
+} -cleanup {
+    removeDirectory leakage
+} -result {1 1}
+
+cleanupTests

@@ -56,14 +56,20 @@ The steps follow one order, and no step reads a file that a later one writes.
 
 | Step | Command | Writes | State |
 |---|---|---|---|
-| 1 Kit runs    | `bukref extract`  | `build/extract/`           | not built yet |
-| 2 Fits        | `bukref fit`      | `kit/sg13g2.tcl`           | not built yet |
+| 1 Kit runs    | `bukref extract`  | `build/extract/`           | runs |
+| 2 Fits        | `bukref fit`      | `kit/sg13g2.tcl`           | runs |
 | 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`   | not built yet |
 | 4 Netlist     | `bukref netlist`  | `netlist/`, `benches/`     | not built yet |
 | 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array |
 | 6 Views       | `bukref views`    | `lef/`, `va/`              | not built yet |
 | 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
 | 8 Datasheet   | `bukref datasheet` | `doc/datasheet.rst`       | not built yet |
+
+The kit runs characterise a unit npn13G2 (VBE at twelve currents from 10 nA to 20 uA and at a
+PTAT current), an 8:1 pair (dVBE at the same currents) and strips of rsil, rppd and rhigh, from -40
+to 125 C in 5 C steps, at every HBT and RES corner of the kit. The fits write eta, Vg0, c2, n(T),
+the collector-substrate leakage of a unit and the resistor TCs to `kit/sg13g2.tcl`. `make test`
+writes its own fit to `build/kit/`, and sign-off compares it with the committed file.
 
 The layout step also writes the array's schematic into `build/netlist/`. After a deliberate change,
 `make commit-views` copies it over the committed `netlist/bukref_qarray.spice`, which sign-off
@@ -88,7 +94,7 @@ block is not signed off.
 
 ## 4 Status
 
-The npn array is built and its drc, lvs and pex pass in sign-off. Every other part of the
+The kit runs and fits are built. The npn array is built and its drc, lvs and pex pass in sign-off. Every other part of the
 specification, and every specification row, stands in `signoff/pending` until it is built and met.
 The findings of the plan's design review and the cases of its second review are tracked in
 `doc/design_review.rst`.
