@@ -11,9 +11,10 @@ The plan of the first release was examined against its requirements before any d
 each is tied here to the test or sign-off run that catches it. Section numbers in the tables refer to
 "bukref architecture".
 
-The project has built the repository, CI around the ``signoff`` command and the npn array (leaf
-cells, the tiler in Magic and the tiler tests). The drc, lvs and pex checks of the npn array pass in
-sign-off. Every other test and run below comes with a later part.
+The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
+the theory code with its reproduction tests, and the npn array (leaf cells, the tiler in Magic and
+the tiler tests). The drc, lvs and pex checks of the npn array pass in sign-off. Every other test
+and run below comes with a later part.
 
 1 Findings of the first review
 ==============================
@@ -40,21 +41,23 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - The kit npn13G2 is not an ideal Meijer device, and one eta for all currents stops the fit.
      - high
      - Fits per current density, n(T) from an 8:1 pair, dVBE curvature (sections 3.2 and 2.5).
-     - Fit tests at the unit currents (at most 100 uV), row prediction (at most 3 mV).
-       Pending until kit extraction and fits, sizing and the bandgap netlist and benches.
+     - Fits at every current of the grid and every HBT corner stop the tool above 100 uV, and
+       ``make test`` runs them. The largest residual is 45 uV (dVBE at 20 uA, hbt wcs, in
+       kit/sg13g2.tcl). Row prediction (at most 3 mV) is pending until sizing and the bandgap
+       netlist and benches.
    * - 3
      - Steps read files that later steps write, and CI made two sign-off passes.
      - high
      - No step reads a later one, one sign-off pass in CI (section 1).
      - ``.ci/run`` on a clean clone runs the steps once, in order. The Makefile follows the step
-       order. Only the layout and sign-off steps exist today. The others come with kit extraction
-       and fits, sizing, and the bandgap netlist and benches.
+       order. The kit runs, fits, layout and sign-off steps exist today. The others come with
+       sizing, the bandgap netlist and benches, and the views.
    * - 4
      - A flipped sign of beta2 could not fail either reproduction case.
      - high
      - Reproduction cases through equations (41) and (44) (section 4).
-     - Reproduction test and its [[fault]] entry. Pending until theory code and reproduction
-       tests.
+     - Reproduction tests repro-41-rhigh and repro-41-rsil, and the [[fault]] entry beta2_sign,
+       which ``signoff run`` catches on every pass.
    * - 5
      - The mismatch TC row fails at M = 16.
      - high
@@ -96,8 +99,8 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - Row lv_mos, startup.lv_vmax at most 1.32 V at -40, 27 and 125 C. Written in the sign-off
        configuration. Pending until the startup bench exists (bandgap netlist and benches).
 
-The [[fault]] entries of findings 4 and 6 are added with their parts, the theory code for beta2 and
-the netlist writer and the tiler for the swap. Note that the npn array cannot carry the fault of
+The [[fault]] entry of finding 4 is in the sign-off configuration. The entries of finding 6 are
+added with the netlist writer and the tiler. Note that the npn array cannot carry the fault of
 finding 7. Its kit cell has its own substrate ring, and the array's leaf cells tie that ring to VSS
 with a substrate contact. The planted deletion therefore belongs to the ring of an op-amp group,
 which comes with the guard rings and the own LU.b script.

@@ -1,16 +1,21 @@
 # ==============================================================================
 # all.tcl                  Runs every test file of the tool
 # ==============================================================================
-# usage: tclsh tests/all.tcl [-results FILE] [tcltest options]
+# usage: tclsh tests/all.tcl [-results FILE] [-file PATTERN] [tcltest options]
 # With -results, the totals are appended to FILE as "cases PASSED FAILED".
 
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
 set results ""
-if {[lindex $argv 0] eq "-results"} {
-    set results [lindex $argv 1]
-    set argv [lrange $argv 2 end]
+set pattern *.test
+while {[lindex $argv 0] in {-results -file}} {
+    set argv [lassign $argv option value]
+    if {$option eq "-results"} {
+        set results $value
+    } else {
+        set pattern $value
+    }
 }
 
 tcltest::configure -testdir $here -singleproc 1 {*}$argv
@@ -25,7 +30,12 @@ proc tcltest::cleanupTestsHook {} {
     }
 }
 
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here $pattern]]
+if {[llength $files] == 0} {
+    puts "no test file matches $pattern"
+    incr total(Failed)
+}
+foreach file $files {
     if {[catch {source $file} message]} {
         puts "error in $file: $message"
         incr total(Failed)
