@@ -1,8 +1,8 @@
 # ==============================================================================
 # Makefile                 Steps of the bandgap flow
 # ==============================================================================
-# Each step reads only what an earlier one wrote. Steps 3, 4, 6 and 8 (size,
-# netlist, views, datasheet) are not built yet and stand in signoff/pending.
+# Each step reads only what an earlier one wrote. Steps 4, 6 and 8 (netlist,
+# views, datasheet) are not built yet and stand in signoff/pending.
 
 BUKREF  = bin/bukref
 SPEC    = spec/bandgap.tcl
@@ -10,7 +10,7 @@ CONFIG  = signoff/bandgap.toml
 LEAVES  = $(wildcard layout/leaf/*.mag)
 TOOL    = $(wildcard tcl/bukref/*.tcl) $(BUKREF)
 
-.PHONY: all extract fit layout signoff test unit commit-views lock clean
+.PHONY: all extract fit size explore layout signoff test unit commit-views lock clean
 
 all: signoff
 
@@ -30,12 +30,26 @@ kit/sg13g2.tcl: build/extract/done
 	$(BUKREF) fit --spec $(SPEC) --out $@
 
 # ------------------------------------------------------------------------------
+# Step 3: sizing
+# ------------------------------------------------------------------------------
+# The sizing writes the chosen M into the spec file, which the layout reads.
+
+size: build/size/bandgap.tcl
+
+build/size/bandgap.tcl: $(SPEC) kit/sg13g2.tcl $(TOOL)
+	$(BUKREF) size --spec $(SPEC)
+
+# The search over resistor types and corners, outside CI
+explore: kit/sg13g2.tcl
+	$(BUKREF) explore --spec $(SPEC)
+
+# ------------------------------------------------------------------------------
 # Step 5: layout
 # ------------------------------------------------------------------------------
 
 layout: build/gds/bukref_qarray.gds
 
-build/gds/bukref_qarray.gds build/netlist/bukref_qarray.spice: $(SPEC) $(LEAVES) $(TOOL)
+build/gds/bukref_qarray.gds build/netlist/bukref_qarray.spice: build/size/bandgap.tcl $(LEAVES) $(TOOL)
 	$(BUKREF) layout --spec $(SPEC)
 
 # ------------------------------------------------------------------------------
@@ -57,6 +71,7 @@ test:
 	@tests/stage unit    tclsh tests/all.tcl -results build/test/results
 	@tests/stage extract $(BUKREF) extract --spec $(SPEC)
 	@tests/stage fit     $(BUKREF) fit --spec $(SPEC) --out build/kit/sg13g2.tcl
+	@tests/stage size    $(BUKREF) size --spec $(SPEC)
 	@tests/stage layout  $(BUKREF) layout --spec $(SPEC)
 	@tests/stage signoff signoff run $(CONFIG)
 	@tests/tally

@@ -12,7 +12,7 @@ each is tied here to the test or sign-off run that catches it. Section numbers i
 "bukref architecture".
 
 The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
-the theory code with its reproduction tests, and the npn array (leaf cells, the tiler in Magic and
+the theory code with its reproduction tests, the sizing, and the npn array (leaf cells, the tiler in Magic and
 the tiler tests). The drc, lvs and pex checks of the npn array pass in sign-off. Every other test
 and run below comes with a later part.
 
@@ -35,8 +35,9 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - The core current in Rs was left out, so 3 uA in Rp gave VREF near 1.86 V.
      - high
      - Full VREF expression in the sizing, Rp current of about 5 uA in the budget (section 2.2).
-     - Sizing test against an ideal-op-amp simulation, row idd_3v3 at fast and 125 C.
-       Pending until sizing and the bandgap netlist and benches (tc, line, psrr, startup).
+     - The sizing checks its model against an ngspice run of the sized core with an ideal op-amp
+       and stops above 1 mV (0.031 mV in the run of ``bin/bukref size``). Row idd_3v3 at fast and
+       125 C is pending until the bandgap netlist and benches (tc, line, psrr, startup).
    * - 2
      - The kit npn13G2 is not an ideal Meijer device, and one eta for all currents stops the fit.
      - high
@@ -50,8 +51,8 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - high
      - No step reads a later one, one sign-off pass in CI (section 1).
      - ``.ci/run`` on a clean clone runs the steps once, in order. The Makefile follows the step
-       order. The kit runs, fits, layout and sign-off steps exist today. The others come with
-       sizing, the bandgap netlist and benches, and the views.
+       order. The kit runs, fits, sizing, layout and sign-off steps exist today. The others come
+       with the bandgap netlist and benches, and the views.
    * - 4
      - A flipped sign of beta2 could not fail either reproduction case.
      - high
@@ -62,7 +63,9 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - The mismatch TC row fails at M = 16.
      - high
      - Full sensitivity, M chosen for the bow plus 3.2 sigma at most 40 ppm/C (section 2.6).
-     - Rows tc_box_mc and vref_sigma. Pending until sizing and the bandgap netlist and benches.
+     - The sizing picks the least M whose predicted bow plus 3.2 sigma of TC is at most
+       40 ppm/C (M = 63, 39.1 ppm/C, in the run of ``bin/bukref size``). Rows tc_box_mc and
+       vref_sigma are pending until the bandgap netlist and benches.
    * - 6
      - Swapped R1 and R2 types left vref_27c passing.
      - high
@@ -79,7 +82,9 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - sigma(VREF) came to about 10.5 mV at M = 16.
      - medium
      - Load mirror and resistor ratios budgeted with the full gain (section 2.6).
-     - Row vref_sigma. Pending until op-amp and start-up and the bandgap netlist and benches.
+     - The sizing predicts sigma(VREF) with the full gain (6.79 mV in the run of
+       ``bin/bukref size``, resistor ratios not included). Row vref_sigma is pending until op-amp
+       and start-up and the bandgap netlist and benches.
    * - 9
      - Offset drift of a fixed output stage cost about 7 ppm/C.
      - medium

@@ -160,7 +160,7 @@ test worst-2 {the larger residual is taken, larger first} {
 proc kit_worst {first second} {
     set vbe [list typ 1e-6 [dict create eta 2 vg0 1 c2 0 vbe0 0.6 eta_eff 4 residual $first] \
                   bcs 2e-6 [dict create eta 2 vg0 1 c2 0 vbe0 0.6 eta_eff 4 residual $second]]
-    set text [bukref::fit::kit_file $vbe {} {} {} test]
+    set text [bukref::fit::kit_file {} $vbe {} {} {} {} test]
     regexp -line {^worst vbe .*$} $text line
     return [regsub -all {\s+} $line { }]
 }
@@ -248,6 +248,13 @@ test kit-5 {an ngspice error names the log and line} -setup {
 } -cleanup {
     removeDirectory deck_error
 } -returnCodes error -match glob -result {*deck_error/deck_error.log:*: Error on line 3 *}
+
+test cores-1 {the count of parallel runs ignores the one thread of each run} -body {
+    set ::env(OMP_NUM_THREADS) 1
+    expr {[bukref::ngspice::cores] == [exec sh -c "unset OMP_NUM_THREADS; nproc"]}
+} -cleanup {
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Resistor TCs against the kit's model cards

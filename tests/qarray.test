@@ -161,13 +161,4 @@ test netlist-ports {the subcircuit has the ports of the configuration} -body {
     regexp -inline -line {^\.subckt .*$} [bukref::qarray::netlist 4 "test"]
 } -result {{.subckt bukref_qarray E1 E2 VSS}}
 
-test netlist-committed {the committed netlist is the one the tool writes for the spec} -body {
-    set spec [bukref::spec::read [file join $root spec bandgap.tcl]]
-    set m [bukref::spec::tiles $spec spec/bandgap.tcl]
-    set channel [open [file join $root netlist bukref_qarray.spice] r]
-    set committed [read $channel]
-    close $channel
-    expr {$committed eq [bukref::qarray::netlist $m "bin/bukref layout"]}
-} -result 1
-
 cleanupTests

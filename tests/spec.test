@@ -94,6 +94,6 @@ test command-3 {the layout step stops on a missing spec file} -body {
 
 test command-4 {an unknown step is refused} -body {
     bukref nokit
-} -result {2 {usage: bukref extract|fit|layout [--spec FILE] [--out FILE]}}
+} -result {2 {usage: bukref extract|fit|size|explore|layout [--spec FILE] [--kit FILE] [--out FILE]}}
 
 cleanupTests

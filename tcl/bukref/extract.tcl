@@ -91,14 +91,16 @@ proc bukref::extract::dvbe_deck {corner temp_range} {
     return [list $text $vectors]
 }
 
-# R of one strip of each type, fed with a fixed current
+# R of a long and a short strip of each type, fed with a fixed current
 proc bukref::extract::res_deck {corner temp_range} {
     set text [deck_header "R(T) of rsil, rppd and rhigh strips, res_$corner" cornerRES.lib res_$corner]
     set vectors {}
-    foreach {type width length current} $bukref::kit::strips {
+    foreach {type width length short current} $bukref::kit::strips {
         append text "I$type 0 n$type $current\n"
         append text "XR$type n$type 0 0 $type w=${width}u l=${length}u b=0\n"
-        lappend vectors v(n$type)
+        append text "Is$type 0 s$type $current\n"
+        append text "XRs$type s$type 0 0 $type w=${width}u l=${short}u b=0\n"
+        lappend vectors v(n$type) v(s$type)
     }
     append text [deck_control $temp_range res.txt $vectors]
     return [list $text $vectors]

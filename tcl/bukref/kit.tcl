@@ -28,12 +28,22 @@ namespace eval bukref::kit {
     variable hbt_corners {typ bcs wcs}
     variable res_corners {typ bcs wcs}
 
-    # Resistor strips: type, width and length in um, test current in A
+    # Resistor strips: type, width, long and short length in um, test
+    # current in A. The two lengths part the body from the contact heads.
     variable strips {
-        rsil   1.0  100.0  10e-6
-        rppd   1.0  100.0  10e-6
-        rhigh  1.0   20.0  10e-6
+        rsil   1.0  100.0  10.0  10e-6
+        rppd   1.0  100.0  10.0  10e-6
+        rhigh  1.0   20.0   4.0  10e-6
     }
+
+    # Mismatch of the kit's models: the area of every npn13G2 instance
+    # (agauss(1, 0.1) in the HBT mismatch library), and the delvto (V um) and
+    # factuo (um) coefficients of the hv MOS mismatch library
+    variable npn_area_sigma 0.10
+    variable pmos_delvto    0.0045
+    variable pmos_factuo    0.004
+    variable nmos_delvto    0.007
+    variable nmos_factuo    0.005
 
     # Largest residual that a fit may leave
     variable voltage_residual 100e-6
@@ -73,4 +83,115 @@ proc bukref::kit::temperatures {temp_range} {
         lappend temps $temp
     }
     return $temps
+}
+
+# ------------------------------------------------------------------------------
+# Fitted kit file
+# ------------------------------------------------------------------------------
+# The file is a list of commands, read in a safe interpreter in which each
+# command only records its arguments. Returns a dict:
+#   T0, temps
+#   vbe      {corner {current {eta vg0 c2 vbe0 eta_eff residual} ...} ...}
+#   emission {corner {current {n0 n1 residual} ...} ...}
+#   leakage  {corner {values at temps}}
+#   strip    {type {corner {width body body_tc1 body_tc2 heads heads_tc1 heads_tc2}}}
+
+proc bukref::kit::read {path} {
+    if {![file isfile $path]} {
+        error "$path: no such kit file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path: the kit file is empty"
+    }
+
+    variable parsed
+    set parsed [dict create]
+    set interp [interp create -safe]
+    foreach command {T0 temps vbe emission leakage resistor strip worst} {
+        $interp alias $command bukref::kit::record $command
+    }
+    set number 0
+    set command ""
+    set start 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq ""} {
+            set start $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {$interp eval $command} message]} {
+            interp delete $interp
+            error "$path:$start: $message"
+        }
+        set command ""
+    }
+    interp delete $interp
+    if {[string trim $command] ne ""} {
+        error "$path:$start: unbalanced braces in the command that starts here"
+    }
+
+    foreach key {T0 temps vbe emission leakage strip} {
+        if {![dict exists $parsed $key]} {
+            error "$path: the kit file holds no '$key' line"
+        }
+    }
+    foreach {corner values} [dict get $parsed leakage] {
+        if {[llength $values] != [llength [dict get $parsed temps]]} {
+            error "$path: the leakage of $corner has [llength $values] values for [llength [dict get $parsed temps]] temperatures"
+        }
+    }
+    return $parsed
+}
+
+proc bukref::kit::record {command args} {
+    variable parsed
+    set counts {T0 1 temps 1 vbe 8 emission 5 leakage 2 resistor 8 strip 9 worst 5}
+    set expected [dict get $counts $command]
+    if {[llength $args] != $expected} {
+        error "$command takes $expected values, got [llength $args]"
+    }
+    set numbers [switch -- $command {
+        vbe      {lrange $args 2 end}
+        emission {lrange $args 2 end}
+        leakage  {lindex $args 1}
+        strip    {lrange $args 2 end}
+        default  {list}
+    }]
+    foreach value $numbers {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    switch -- $command {
+        T0 - temps {
+            dict set parsed $command [lindex $args 0]
+        }
+        vbe {
+            lassign $args corner current eta vg0 c2 vbe0 eta_eff residual
+            dict set parsed vbe $corner $current [dict create eta $eta vg0 $vg0 c2 $c2 \
+                vbe0 $vbe0 eta_eff $eta_eff residual [expr {$residual * 1e-6}]]
+        }
+        emission {
+            lassign $args corner current n0 n1 residual
+            dict set parsed emission $corner $current [dict create n0 $n0 n1 $n1 \
+                residual [expr {$residual * 1e-6}]]
+        }
+        leakage {
+            lassign $args corner values
+            dict set parsed leakage $corner $values
+        }
+        strip {
+            lassign $args type corner width body body_tc1 body_tc2 heads heads_tc1 heads_tc2
+            dict set parsed strip $type $corner [dict create width $width \
+                body $body body_tc1 [expr {$body_tc1 * 1e-6}] body_tc2 [expr {$body_tc2 * 1e-6}] \
+                heads $heads heads_tc1 [expr {$heads_tc1 * 1e-6}] heads_tc2 [expr {$heads_tc2 * 1e-6}]]
+        }
+    }
+    return
 }

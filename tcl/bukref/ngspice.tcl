@@ -6,9 +6,10 @@ namespace eval bukref::ngspice {
     namespace export run read_table
 }
 
-# Number of cores, for the count of parallel runs
+# Number of cores, for the count of parallel runs. nproc follows
+# OMP_NUM_THREADS, which the runs set to 1, so it is asked without it.
 proc bukref::ngspice::cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     return 1

@@ -9,6 +9,8 @@ package ifneeded bukref 0.1 [list apply {{dir} {
     source [file join $dir extract.tcl]
     source [file join $dir fit.tcl]
     source [file join $dir theory.tcl]
+    source [file join $dir size.tcl]
+    source [file join $dir explore.tcl]
     source [file join $dir qarray.tcl]
     source [file join $dir tiler.tcl]
     package provide bukref 0.1

@@ -1,0 +1,194 @@
+# ==============================================================================
+# explore.tcl              Search over resistor types and corners
+# ==============================================================================
+# Each triple of types for R1, R2 and the top resistors is sized at the M of
+# the spec, then its core is simulated with an ideal op-amp at the nine
+# pairs of HBT and RES corners. The triple whose worst box TC is least wins.
+
+namespace eval bukref::explore {
+    namespace export run choose
+}
+
+# rows: {triple worst ...}; the least worst box TC wins, the first on a tie
+proc bukref::explore::choose {rows} {
+    set best ""
+    set best_worst ""
+    foreach row $rows {
+        lassign $row triple worst
+        if {$worst eq ""} {
+            continue
+        }
+        if {$best eq "" || $worst < $best_worst} {
+            set best $triple
+            set best_worst $worst
+        }
+    }
+    if {$best eq ""} {
+        error "no resistor type triple could be sized"
+    }
+    return $best
+}
+
+proc bukref::explore::run {spec spec_path kit_path build command} {
+    set kit [bukref::kit::read $kit_path]
+    set m [bukref::spec::tiles $spec $spec_path]
+    set temps [bukref::kit::temperatures [dict get $spec temp_range]]
+    set spiceinit [dict get [bukref::kit::paths [dict get $spec kit]] spiceinit]
+    file delete -force $build
+    file mkdir $build
+
+    # Sizing of every triple
+    set types {rsil rppd rhigh}
+    set sized {}
+    set rejected {}
+    set decks {}
+    foreach r1 $types {
+        foreach r2 $types {
+            if {$r1 eq $r2} {
+                continue
+            }
+            foreach top $types {
+                set triple [list $r1 $r2 $top]
+                set base [dict create kit $kit M $m types [list R1 $r1 R2 $r2 top $top] \
+                    hbt typ res typ max_length [dict get $spec strip_length] \
+                    core_current [dict get $spec core_current] \
+                    rp_current [dict get $spec rp_current] \
+                    vref_target [dict get $spec vref_target] \
+                    temp_range [dict get $spec temp_range]]
+                if {[catch {
+                    set design [bukref::size::solve $base]
+                    bukref::size::rules $design $temps
+                } message]} {
+                    lappend rejected $triple $message
+                    continue
+                }
+                dict set sized $triple $design
+                foreach hbt $bukref::kit::hbt_corners {
+                    foreach res $bukref::kit::res_corners {
+                        set folder [file join $build [join $triple _] ${hbt}_$res]
+                        file mkdir $folder
+                        set deck [file join $folder core.sp]
+                        set channel [open $deck w]
+                        puts -nonewline $channel [bukref::size::core_deck \
+                            [dict replace $design hbt $hbt res $res] [dict get $spec temp_range] core.txt]
+                        close $channel
+                        lappend decks $deck
+                    }
+                }
+            }
+        }
+    }
+    bukref::ngspice::run $decks $spiceinit
+
+    # Box TC of every simulated corner pair
+    set rows {}
+    set details {}
+    dict for {triple design} $sized {
+        set worst ""
+        set worst_pair ""
+        set boxes {}
+        foreach hbt $bukref::kit::hbt_corners {
+            foreach res $bukref::kit::res_corners {
+                set path [file join $build [join $triple _] ${hbt}_$res core.txt]
+                set table [bukref::ngspice::read_table $path {v(vref) v(e1) v(e2)} $temps]
+                set values [dict get $table v(vref)]
+                set nominal [bukref::size::interpolate $temps $values \
+                    [expr {[dict get $kit T0] - 273.15}]]
+                set box [bukref::theory::box_tc $temps $values $nominal]
+                dict set boxes "$hbt $res" $box
+                if {$worst eq "" || $box > $worst} {
+                    set worst $box
+                    set worst_pair "hbt $hbt, res $res"
+                }
+            }
+        }
+        lappend rows [list $triple $worst]
+        dict set details $triple [dict create design $design boxes $boxes worst $worst worst_pair $worst_pair]
+    }
+    set choice [choose $rows]
+    return [dict create choice $choice details $details rejected $rejected m $m command $command]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc bukref::explore::report {result} {
+    dict with result {}
+    set lines {}
+    lappend lines ".. [string repeat = 78]"
+    lappend lines [format ".. %-24s %s" explore.rst "Search over resistor types and corners"]
+    lappend lines ".. [string repeat = 78]"
+    lappend lines ".. Generated by `$command`. Do not edit."
+    lappend lines ""
+    lappend lines "==============================="
+    lappend lines "Resistor types of the bandgap"
+    lappend lines "==============================="
+    lappend lines ""
+    lappend lines "Every triple of resistor types for R1, R2 and the top resistors was sized by"
+    lappend lines "``bin/bukref size`` at M = $m, and its core was simulated in ngspice with an ideal"
+    lappend lines "op-amp at the nine pairs of HBT and RES corners, from -40 to 125 C. The figures"
+    lappend lines "below come from the run ``$command``."
+    lappend lines ""
+    lappend lines "1 Sized triples"
+    lappend lines "==============="
+    lappend lines ""
+    lappend lines "The table below gives the simulated box TC of each sized triple, at typical and at"
+    lappend lines "its worst corner pair. The triple with the least worst box TC is chosen."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    lappend lines "   * - R1 / R2 / top"
+    lappend lines "     - r0"
+    lappend lines "     - Virtual TC (ppm/K)"
+    lappend lines "     - Box TC, typical (ppm/C)"
+    lappend lines "     - Box TC, worst (ppm/C)"
+    lappend lines "     - Worst pair"
+    dict for {triple detail} $details {
+        set design [dict get $detail design]
+        lappend lines "   * - [join $triple { / }][expr {$triple eq $choice ? { (chosen)} : {}}]"
+        lappend lines [format "     - %.2f" [dict get $design r0]]
+        lappend lines [format "     - %.1f" [expr {[dict get $design beta] * 1e6}]]
+        lappend lines [format "     - %.2f" [dict get $detail boxes "typ typ"]]
+        lappend lines [format "     - %.2f" [dict get $detail worst]]
+        lappend lines "     - [dict get $detail worst_pair]"
+    }
+    lappend lines ""
+    lappend lines "2 Rejected triples"
+    lappend lines "=================="
+    lappend lines ""
+    lappend lines "The triples below could not be sized, for the reason given."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    lappend lines "   * - R1 / R2 / top"
+    lappend lines "     - Reason"
+    foreach {triple message} $rejected {
+        lappend lines "   * - [join $triple { / }]"
+        lappend lines "     - [string map {* {\*}} $message]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# Writes the chosen types into the spec file
+proc bukref::explore::write_types {spec_path choice} {
+    set channel [open $spec_path r]
+    set text [read $channel]
+    close $channel
+    lassign $choice r1 r2 top
+    set count [regsub -line {^set resistor_types .*$} $text \
+        "set resistor_types {R1 $r1 R2 $r2 top $top}" updated]
+    if {$count != 1} {
+        error "$spec_path: no single 'set resistor_types' line to write the types into"
+    }
+    if {$updated ne $text} {
+        set temporary $spec_path.tmp
+        set channel [open $temporary w]
+        puts -nonewline $channel $updated
+        close $channel
+        file rename -force $temporary $spec_path
+    }
+    return [expr {$updated ne $text}]
+}

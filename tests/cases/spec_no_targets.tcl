@@ -1,0 +1,3 @@
+# spec file with the sizing targets left out
+set kit ihp-sg13g2
+set M 4

@@ -58,7 +58,7 @@ The steps follow one order, and no step reads a file that a later one writes.
 |---|---|---|---|
 | 1 Kit runs    | `bukref extract`  | `build/extract/`           | runs |
 | 2 Fits        | `bukref fit`      | `kit/sg13g2.tcl`           | runs |
-| 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`   | not built yet |
+| 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, M in `spec/bandgap.tcl` | runs |
 | 4 Netlist     | `bukref netlist`  | `netlist/`, `benches/`     | not built yet |
 | 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array |
 | 6 Views       | `bukref views`    | `lef/`, `va/`              | not built yet |
@@ -70,6 +70,13 @@ PTAT current), an 8:1 pair (dVBE at the same currents) and strips of rsil, rppd 
 to 125 C in 5 C steps, at every HBT and RES corner of the kit. The fits write eta, Vg0, c2, n(T),
 the collector-substrate leakage of a unit and the resistor TCs to `kit/sg13g2.tcl`. `make test`
 writes its own fit to `build/kit/`, and sign-off compares it with the committed file.
+
+The sizing solves the core with the fitted kit at every temperature, chooses the virtual TC that
+zeroes the curvature of VREF at 27 C and the top resistance that makes VREF equal at -40 and
+125 C, chooses M from the mismatch budget, and checks its model against an ngspice run of the sized
+core with an ideal op-amp. `make explore`, which CI does not run, sizes and simulates every triple
+of resistor types at the nine HBT and RES corner pairs and records its choice in
+`doc/explore.rst` and `spec/bandgap.tcl`. The sizing results are described in `doc/sizing.rst`.
 
 The layout step also writes the array's schematic into `build/netlist/`. After a deliberate change,
 `make commit-views` copies it over the committed `netlist/bukref_qarray.spice`, which sign-off
@@ -94,7 +101,8 @@ block is not signed off.
 
 ## 4 Status
 
-The kit runs and fits are built. The npn array is built and its drc, lvs and pex pass in sign-off. Every other part of the
-specification, and every specification row, stands in `signoff/pending` until it is built and met.
+The kit runs, fits, theory code and sizing are built. The npn array is built and its drc, lvs and
+pex pass in sign-off. Every other part of the specification, and every specification row, stands in
+`signoff/pending` until it is built and met.
 The findings of the plan's design review and the cases of its second review are tracked in
 `doc/design_review.rst`.
