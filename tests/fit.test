@@ -215,6 +215,19 @@ test fit-run-1 {an empty output stops the fit, naming the file} -setup {
     removeDirectory fit_empty
 } -returnCodes error -match glob -result {*fit_empty/vbe_typ/vbe.txt: the ngspice output is empty}
 
+test fit-run-2 {a failed fit leaves the kit file as it was} -setup {
+    set build [makeDirectory fit_keep]
+    file mkdir [file join $build vbe_typ]
+    close [open [file join $build vbe_typ vbe.txt] w]
+    set kit [makeFile "T0 300.15" kit_keep.tcl]
+} -body {
+    catch {bukref::fit::run {kit ihp-sg13g2} spec.tcl $build $kit test}
+    list [viewFile kit_keep.tcl] [file exists $kit.tmp]
+} -cleanup {
+    removeDirectory fit_keep
+    removeFile kit_keep.tcl
+} -result {{T0 300.15} 0}
+
 # ------------------------------------------------------------------------------
 # ngspice runs and the kit
 # ------------------------------------------------------------------------------
@@ -270,9 +283,9 @@ test cards-1 {fitted TC1 at typ matches the model cards within 5 %} -setup {
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-} -body {
     bukref::ngspice::run [list $deck] [dict get $paths spiceinit]
     set table [bukref::ngspice::read_table [file join $folder res.txt] $vectors $temps]
+} -body {
     set result {}
     foreach {type card} {rsil 3100 rppd 170 rhigh -2300} {
         set strip [lsearch -inline -exact -index 0 [bukref::fit::strips] $type]
@@ -283,6 +296,21 @@ test cards-1 {fitted TC1 at typ matches the model cards within 5 %} -setup {
         }
         set tc1 [expr {[dict get [bukref::fit::resistor $temps $resistance] tc1] * 1e6}]
         lappend result $type [expr {abs($tc1 - $card) <= 0.05 * abs($card)}]
+    }
+    set result
+} -result {rsil 1 rppd 1 rhigh 1}
+
+# The cards give each contact head rzspec/w: 4.5, 35 and 80 ohm um for rsil,
+# rppd and rhigh, so a 1 um strip has 9, 70 and 160 ohm of heads.
+test cards-2 {the heads parted from the long and short strips match the cards} -body {
+    set result {}
+    foreach {type card} {rsil 9.0 rppd 70.0 rhigh 160.0} {
+        lassign [lsearch -inline -exact -index 0 [bukref::fit::strips] $type] type width length current short
+        set index [lsearch -exact $temps 25]
+        set long_r [expr {[lindex [dict get $table v(n$type)] $index] / $current}]
+        set short_r [expr {[lindex [dict get $table v(s$type)] $index] / $current}]
+        set heads [expr {$long_r - ($long_r - $short_r) / ($length - $short) * $length}]
+        lappend result $type [expr {abs($heads - $card) <= 0.01 * $card}]
     }
     set result
 } -cleanup {

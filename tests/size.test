@@ -62,6 +62,14 @@ test rule-model-2 {a model just over 1 mV from the simulation is refused} -body 
     bukref::size::check_model {-40 1.2000 1.2009 125 1.2 1.19895} 1e-3 core.txt
 } -returnCodes error -result {core.txt: the model misses the simulated core by 1.0500 mV at 125 C, above 1 mV}
 
+test rule-current-1 {an output current within 1 % of the simulation passes} -body {
+    bukref::size::check_current {-40 10.09e-6 10e-6 125 14.0e-6 14.13e-6} 0.01 core.txt
+} -result {}
+
+test rule-current-2 {an output current just over 1 % from the simulation is refused} -body {
+    bukref::size::check_current {-40 10.09e-6 10e-6 125 14.0e-6 14.15e-6} 0.01 core.txt
+} -returnCodes error -result {core.txt: the model misses the simulated output current by 1.06 % at 125 C, above 1 %}
+
 # ------------------------------------------------------------------------------
 # Choice of M
 # ------------------------------------------------------------------------------
@@ -86,6 +94,19 @@ test choose-4 {a margin just inside the limit is taken} -body {
 test candidates-1 {candidate M have tile grids at most 1.5 times as wide as high} -body {
     bukref::size::m_candidates 40 64
 } -result {42 48 49 54 56 63 64}
+
+# rppd over rsil: every TC below 170 ppm/K keeps R1 above R2
+test root-1 {the valid root nearest zero is taken, listed first} -body {
+    bukref::size::nearest_root {30e-6 -2440e-6} 170e-6 3100e-6
+} -result 30e-6
+
+test root-2 {the valid root nearest zero is taken, listed last} -body {
+    bukref::size::nearest_root {-2440e-6 30e-6} 170e-6 3100e-6
+} -result 30e-6
+
+test root-3 {a root that puts R1 below R2 is passed over} -body {
+    bukref::size::nearest_root {200e-6 -2440e-6} 170e-6 3100e-6
+} -result -2440e-6
 
 # ------------------------------------------------------------------------------
 # Mismatch against a hand calculation

@@ -76,6 +76,43 @@ test tiles-4 {a spec without M is refused} -body {
 } -returnCodes error -match glob -result {*spec_m_missing.tcl: M is not set}
 
 # ------------------------------------------------------------------------------
+# Writing values into a spec file
+# ------------------------------------------------------------------------------
+
+test write-1 {M is written in place, the rest of the file kept} -setup {
+    set path [makeFile "set kit ihp-sg13g2\nset M              64\nset M_range {16 100}\n" spec_write.tcl]
+} -body {
+    list [bukref::spec::write_value $path M 63] [viewFile spec_write.tcl]
+} -cleanup {
+    removeFile spec_write.tcl
+} -result [list 1 "set kit ihp-sg13g2\nset M              63\nset M_range {16 100}"]
+
+test write-2 {a list value replaces a braced one and keeps the comment} -setup {
+    set path [makeFile "set resistor_types {R1 rppd R2 rsil top rppd} ;# chosen\n" spec_write.tcl]
+} -body {
+    list [bukref::spec::write_value $path resistor_types {R1 rsil R2 rhigh top rsil}] \
+        [viewFile spec_write.tcl]
+} -cleanup {
+    removeFile spec_write.tcl
+} -result [list 1 "set resistor_types {R1 rsil R2 rhigh top rsil} ;# chosen"]
+
+test write-3 {an unchanged value leaves the file alone} -setup {
+    set path [makeFile "set M 63\n" spec_write.tcl]
+} -body {
+    bukref::spec::write_value $path M 63
+} -cleanup {
+    removeFile spec_write.tcl
+} -result 0
+
+test write-4 {a file without the line is refused} -setup {
+    set path [makeFile "set kit ihp-sg13g2\n" spec_write.tcl]
+} -body {
+    bukref::spec::write_value $path M 63
+} -cleanup {
+    removeFile spec_write.tcl
+} -returnCodes error -match glob -result {*spec_write.tcl: no single 'set M' line to write M into}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 # Each of these stops before Magic starts.

@@ -90,7 +90,7 @@ proc bukref::explore::run {spec spec_path kit_path build command} {
         foreach hbt $bukref::kit::hbt_corners {
             foreach res $bukref::kit::res_corners {
                 set path [file join $build [join $triple _] ${hbt}_$res core.txt]
-                set table [bukref::ngspice::read_table $path {v(vref) v(e1) v(e2)} $temps]
+                set table [bukref::ngspice::read_table $path {v(vref) v(e1) v(e2) i(vsupply)} $temps]
                 set values [dict get $table v(vref)]
                 set nominal [bukref::size::interpolate $temps $values \
                     [expr {[dict get $kit T0] - 273.15}]]
@@ -170,25 +170,4 @@ proc bukref::explore::report {result} {
         lappend lines "     - [string map {* {\*}} $message]"
     }
     return "[join $lines \n]\n"
-}
-
-# Writes the chosen types into the spec file
-proc bukref::explore::write_types {spec_path choice} {
-    set channel [open $spec_path r]
-    set text [read $channel]
-    close $channel
-    lassign $choice r1 r2 top
-    set count [regsub -line {^set resistor_types .*$} $text \
-        "set resistor_types {R1 $r1 R2 $r2 top $top}" updated]
-    if {$count != 1} {
-        error "$spec_path: no single 'set resistor_types' line to write the types into"
-    }
-    if {$updated ne $text} {
-        set temporary $spec_path.tmp
-        set channel [open $temporary w]
-        puts -nonewline $channel $updated
-        close $channel
-        file rename -force $temporary $spec_path
-    }
-    return [expr {$updated ne $text}]
 }

@@ -113,27 +113,10 @@ proc bukref::kit::read {path} {
     foreach command {T0 temps vbe emission leakage resistor strip worst} {
         $interp alias $command bukref::kit::record $command
     }
-    set number 0
-    set command ""
-    set start 0
-    foreach line [split $text \n] {
-        incr number
-        if {$command eq ""} {
-            set start $number
-        }
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        if {[catch {$interp eval $command} message]} {
-            interp delete $interp
-            error "$path:$start: $message"
-        }
-        set command ""
-    }
-    interp delete $interp
-    if {[string trim $command] ne ""} {
-        error "$path:$start: unbalanced braces in the command that starts here"
+    try {
+        bukref::spec::evaluate $interp $text $path
+    } finally {
+        interp delete $interp
     }
 
     foreach key {T0 temps vbe emission leakage strip} {

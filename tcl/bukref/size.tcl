@@ -298,6 +298,17 @@ proc bukref::size::first_beta {base} {
         }
         set previous $curvature
     }
+    set best [nearest_root $roots $beta1 $beta2]
+    if {$best eq ""} {
+        error [format "no virtual TC zeroes the curvature with R1 %s over R2 %s and R1 above R2" \
+            [dict get $types R1] [dict get $types R2]]
+    }
+    return $best
+}
+
+# Of the roots whose ratio from equation (41) keeps R1 above R2, the one
+# nearest zero, or "" when there is none
+proc bukref::size::nearest_root {roots beta1 beta2} {
     set best ""
     foreach root $roots {
         if {[catch {bukref::theory::antiseries_ratio $beta1 $beta2 $root}]} {
@@ -306,10 +317,6 @@ proc bukref::size::first_beta {base} {
         if {$best eq "" || abs($root) < abs($best)} {
             set best $root
         }
-    }
-    if {$best eq ""} {
-        error [format "no virtual TC zeroes the curvature with R1 %s over R2 %s and R1 above R2" \
-            [dict get $types R1] [dict get $types R2]]
     }
     return $best
 }
@@ -375,7 +382,7 @@ proc bukref::size::core_deck {design temp_range table} {
     }
 
     # Resistors as chains of strips
-    set ends {R1 {a e1} R2 {b e2} Ra {t a} Rb {t b} Rs {vref t} Rp {t 0}}
+    set ends {R1 {a e1} R2 {b e2} Ra {t a} Rb {t b} Rs {top t} Rp {t 0}}
     dict for {name nodes} $ends {
         set key [expr {$name eq "Rb" ? "Ra" : $name}]
         lassign [dict get $design resistors $key] type count length
@@ -391,6 +398,7 @@ proc bukref::size::core_deck {design temp_range table} {
 
     lappend lines ""
     lappend lines "Eamp vref 0 b a 1e6"
+    lappend lines "Vsupply vref top 0"
     lappend lines "Bstart 0 b I = 1u * (1 - tanh((v(vref) - 0.5) / 0.05)) / 2"
     lassign $temp_range low high
     lappend lines ""
@@ -400,7 +408,7 @@ proc bukref::size::core_deck {design temp_range table} {
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=12"
     lappend lines "dc temp $low $high $bukref::kit::temp_step"
-    lappend lines "wrdata $table v(vref) v(e1) v(e2)"
+    lappend lines "wrdata $table v(vref) v(e1) v(e2) i(vsupply)"
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
@@ -658,20 +666,29 @@ proc bukref::size::run {spec spec_path kit_path build command} {
     puts -nonewline $channel [core_deck $design [dict get $spec temp_range] core.txt]
     close $channel
     bukref::ngspice::run [list $deck] [dict get [bukref::kit::paths [dict get $spec kit]] spiceinit]
-    set table [bukref::ngspice::read_table [file join $folder core.txt] {v(vref) v(e1) v(e2)} $temps]
+    set table [bukref::ngspice::read_table [file join $folder core.txt] \
+        {v(vref) v(e1) v(e2) i(vsupply)} $temps]
     set predicted {}
+    set currents {}
     set worst 0.0
     set worst_temp ""
-    foreach temp $temps simulated [dict get $table v(vref)] {
-        set model [vref $design $temp]
+    foreach temp $temps simulated [dict get $table v(vref)] supplied [dict get $table i(vsupply)] {
+        set point [point $design $temp]
+        set model [dict get $point vref]
         lappend predicted $temp $model $simulated
+        lappend currents $temp [expr {2.0 * [dict get $point current] + [dict get $point rp_current]}] $supplied
         if {abs($model - $simulated) > $worst} {
             set worst [expr {abs($model - $simulated)}]
             set worst_temp $temp
         }
     }
 
+    set current_error 0.0
+    foreach {temp model supplied} $currents {
+        set current_error [expr {max($current_error, abs($model - $supplied) / $supplied)}]
+    }
     set values [dict create m $m s $s rho $rho sigma $sigma bow $bow corner_boxes $corner_boxes \
+        current_error $current_error \
         output [expr {[dict get $spec output_margin] * $output}] output_need $output area $area \
         virtual_tc $virtual_tc predicted $predicted worst $worst worst_temp $worst_temp \
         scores $scores]
@@ -683,7 +700,19 @@ proc bukref::size::run {spec spec_path kit_path build command} {
     file rename -force $temporary $out
 
     check_model $predicted 1e-3 [file join $folder core.txt]
+    check_current $currents 0.01 [file join $folder core.txt]
     return [dict merge $values [dict create design $design out $out]]
+}
+
+# currents: temp model simulated ... of the current that VREF sources.
+# Stops where the two differ by more than the relative limit.
+proc bukref::size::check_current {currents limit path} {
+    foreach {temp model simulated} $currents {
+        if {abs($model - $simulated) > $limit * abs($simulated)} {
+            error [format "%s: the model misses the simulated output current by %.2f %% at %g C, above %g %%" \
+                $path [expr {100.0 * abs($model - $simulated) / abs($simulated)}] $temp [expr {$limit * 100}]]
+        }
+    }
 }
 
 # predicted: temp model simulated ... Stops where the two differ by more
@@ -769,6 +798,8 @@ proc bukref::size::result_file {design spec values command} {
         [expr {$bow + [dict get $spec sigma_count] * [dict get $sigma tc]}] [dict get $spec sigma_count]]
     lappend lines [format "set model_error    %.4f  ;# mV, largest of model against simulation, at %g C" \
         [expr {$worst * 1e3}] $worst_temp]
+    lappend lines [format "set current_error  %.4f  ;# %%, largest of model against simulation of 2I + Ip" \
+        [expr {$current_error * 100}]]
     lappend lines ""
     lappend lines "# Box TC and VREF at 27 C at each corner pair"
     lappend lines [format "#      %-4s %-4s %8s %9s" hbt res box_tc vref_27c]
@@ -789,23 +820,4 @@ proc bukref::size::result_file {design spec values command} {
         lappend lines [format "vref  %6g %10.6f %10.6f" $temp $model $simulated]
     }
     return "[join $lines \n]\n"
-}
-
-# Writes M into the spec file, in place of the value it holds
-proc bukref::size::write_m {spec_path m} {
-    set channel [open $spec_path r]
-    set text [read $channel]
-    close $channel
-    set count [regsub -line {^(set M\s+)\d+(.*)$} $text "\\1$m\\2" updated]
-    if {$count != 1} {
-        error "$spec_path: no single 'set M' line to write M into"
-    }
-    if {$updated ne $text} {
-        set temporary $spec_path.tmp
-        set channel [open $temporary w]
-        puts -nonewline $channel $updated
-        close $channel
-        file rename -force $temporary $spec_path
-    }
-    return [expr {$updated ne $text}]
 }

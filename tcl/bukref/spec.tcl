@@ -19,30 +19,12 @@ proc bukref::spec::read {path} {
         error "$path: the spec file is empty"
     }
 
-    # Commands are run one at a time, so that an error names the line where
-    # its command starts
     set interp [interp create -safe]
-    set command ""
-    set start 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {$command eq ""} {
-            set start $number
-        }
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        if {[catch {$interp eval $command} message options]} {
-            interp delete $interp
-            error "$path:$start: $message"
-        }
-        set command ""
-    }
-    if {[string trim $command] ne ""} {
+    try {
+        evaluate $interp $text $path
+    } on error {message} {
         interp delete $interp
-        error "$path:$start: unbalanced braces or quotes in the command that starts here"
+        error $message
     }
 
     set spec [dict create]
@@ -57,6 +39,63 @@ proc bukref::spec::read {path} {
     }
     interp delete $interp
     return $spec
+}
+
+# Runs a script in an interpreter one command at a time, so that an error
+# names the line where its command starts
+proc bukref::spec::evaluate {interp text path} {
+    set command ""
+    set start 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq ""} {
+            set start $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {$interp eval $command} message]} {
+            error "$path:$start: $message"
+        }
+        set command ""
+    }
+    if {[string trim $command] ne ""} {
+        error "$path:$start: unbalanced braces or quotes in the command that starts here"
+    }
+}
+
+# Writes a value into a 'set NAME VALUE' line of a spec file, keeping the
+# rest of the line. Returns 1 when the file changed.
+proc bukref::spec::write_value {path name value} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set pattern [format {^(set %s\s+)(\{[^\}]*\}|\S+)(.*)$} $name]
+    set lines [split $text \n]
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[regexp $pattern $line -> head old tail]} {
+            lappend found $index $head $tail
+        }
+        incr index
+    }
+    if {[llength $found] != 3} {
+        error "$path: no single 'set $name' line to write $name into"
+    }
+    lassign $found index head tail
+    set updated [join [lreplace $lines $index $index "$head[list $value]$tail"] \n]
+    if {$updated eq $text} {
+        return 0
+    }
+    set temporary $path.tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $updated
+    close $channel
+    file rename -force $temporary $path
+    return 1
 }
 
 # Number of tiles of the npn pair
