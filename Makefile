@@ -24,9 +24,11 @@ build/extract/done: $(SPEC) $(TOOL)
 	$(BUKREF) extract --spec $(SPEC)
 	touch $@
 
-fit: kit/sg13g2.tcl
+# The fit goes to build/kit, where sign-off compares it with the committed
+# kit file that the sizing reads. make commit-views copies it over.
+fit: build/kit/sg13g2.tcl
 
-kit/sg13g2.tcl: build/extract/done
+build/kit/sg13g2.tcl: build/extract/done
 	$(BUKREF) fit --spec $(SPEC) --out $@
 
 # ------------------------------------------------------------------------------
@@ -56,15 +58,14 @@ build/gds/bukref_qarray.gds build/netlist/bukref_qarray.spice: build/size/bandga
 # Step 7: sign-off
 # ------------------------------------------------------------------------------
 
-signoff: layout
+signoff: fit layout
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 # The tool's own tests, then the steps, then one whole sign-off pass. Every
-# stage is run and tallied, and the target fails if any stage failed. The fit
-# goes to build/kit, where sign-off compares it with the committed kit file.
+# stage is run and tallied, and the target fails if any stage failed.
 
 test:
 	@rm -rf build/test && mkdir -p build/test
@@ -84,7 +85,8 @@ unit:
 # ------------------------------------------------------------------------------
 
 # Copy the rebuilt views over the committed ones, after a deliberate change
-commit-views: layout
+commit-views: fit layout
+	cp build/kit/sg13g2.tcl kit/sg13g2.tcl
 	cp build/netlist/bukref_qarray.spice netlist/bukref_qarray.spice
 
 # Copy the locked specification into the project

@@ -57,7 +57,7 @@ The steps follow one order, and no step reads a file that a later one writes.
 | Step | Command | Writes | State |
 |---|---|---|---|
 | 1 Kit runs    | `bukref extract`  | `build/extract/`           | runs |
-| 2 Fits        | `bukref fit`      | `kit/sg13g2.tcl`           | runs |
+| 2 Fits        | `bukref fit`      | `build/kit/sg13g2.tcl`, copied to `kit/` | runs |
 | 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, M in `spec/bandgap.tcl` | runs |
 | 4 Netlist     | `bukref netlist`  | `netlist/`, `benches/`     | not built yet |
 | 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array |
@@ -68,8 +68,8 @@ The steps follow one order, and no step reads a file that a later one writes.
 The kit runs characterise a unit npn13G2 (VBE at twelve currents from 10 nA to 20 uA and at a
 PTAT current), an 8:1 pair (dVBE at the same currents) and strips of rsil, rppd and rhigh, from -40
 to 125 C in 5 C steps, at every HBT and RES corner of the kit. The fits write eta, Vg0, c2, n(T),
-the collector-substrate leakage of a unit and the resistor TCs to `kit/sg13g2.tcl`. `make test`
-writes its own fit to `build/kit/`, and sign-off compares it with the committed file.
+the collector-substrate leakage of a unit and the resistor TCs to `build/kit/sg13g2.tcl`, and
+sign-off compares that file with the committed `kit/sg13g2.tcl`, which the sizing reads.
 
 The sizing solves the core with the fitted kit at every temperature, chooses the virtual TC that
 zeroes the curvature of VREF at 27 C and the top resistance that makes VREF equal at -40 and
@@ -78,9 +78,9 @@ core with an ideal op-amp. `make explore`, which CI does not run, sizes and simu
 of resistor types at the nine HBT and RES corner pairs and records its choice in
 `doc/explore.rst` and `spec/bandgap.tcl`. The sizing results are described in `doc/sizing.rst`.
 
-The layout step also writes the array's schematic into `build/netlist/`. After a deliberate change,
-`make commit-views` copies it over the committed `netlist/bukref_qarray.spice`, which sign-off
-compares with the rebuilt one.
+The layout step also writes the array's schematic into `build/netlist/`, and sign-off compares it
+with the committed `netlist/bukref_qarray.spice`. After a deliberate change, `make commit-views`
+copies the rebuilt kit file and netlist over the committed ones.
 
 ## 3 Tools
 
