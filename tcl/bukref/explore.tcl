@@ -68,10 +68,8 @@ proc bukref::explore::run {spec spec_path kit_path build command} {
                         set folder [file join $build [join $triple _] ${hbt}_$res]
                         file mkdir $folder
                         set deck [file join $folder core.sp]
-                        set channel [open $deck w]
-                        puts -nonewline $channel [bukref::size::core_deck \
+                        bukref::spec::write_file $deck [bukref::size::core_deck \
                             [dict replace $design hbt $hbt res $res] [dict get $spec temp_range] core.txt]
-                        close $channel
                         lappend decks $deck
                     }
                 }

@@ -138,9 +138,7 @@ proc bukref::extract::run {spec spec_path build} {
         file mkdir $folder
         lassign [${kind}_deck $corner $temp_range] text vectors
         set path [file join $folder $kind.sp]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
+        bukref::spec::write_file $path $text
         lappend files $path
     }
 

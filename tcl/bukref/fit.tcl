@@ -289,12 +289,7 @@ proc bukref::fit::run {spec spec_path build out command} {
     }
 
     set text [kit_file $temps $vbe_fits $emission_fits $resistor_fits $strip_fits $leakages $command]
-    file mkdir [file dirname $out]
-    set temporary $out.tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $out
+    bukref::spec::write_file $out $text
     return $out
 }
 

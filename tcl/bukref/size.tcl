@@ -624,8 +624,10 @@ proc bukref::size::run {spec spec_path kit_path build command} {
     # Every candidate M, sized and scored
     set scores {}
     set candidates {}
+    set designs [dict create]
     foreach m [m_candidates {*}[dict get $spec M_range]] {
         set design [solve [dict replace $base M $m]]
+        dict set designs $m $design
         lassign [scale $design] s rho
         set bow [box $design $temps]
         set sigma [sigma $s $rho $m $T0 [vref $design $t0] [dict get $spec offset_sigma]]
@@ -633,7 +635,7 @@ proc bukref::size::run {spec spec_path kit_path build command} {
         lappend scores [list $m $bow [dict get $sigma tc] [dict get $sigma vref]]
     }
     set m [choose_m $candidates [dict get $spec sigma_count] [dict get $spec tc_limit]]
-    set design [solve [dict replace $base M $m]]
+    set design [dict get $designs $m]
     rules $design $temps
 
     # Predictions
@@ -662,9 +664,7 @@ proc bukref::size::run {spec spec_path kit_path build command} {
     file delete -force $folder
     file mkdir $folder
     set deck [file join $folder core.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [core_deck $design [dict get $spec temp_range] core.txt]
-    close $channel
+    bukref::spec::write_file $deck [core_deck $design [dict get $spec temp_range] core.txt]
     bukref::ngspice::run [list $deck] [dict get [bukref::kit::paths [dict get $spec kit]] spiceinit]
     set table [bukref::ngspice::read_table [file join $folder core.txt] \
         {v(vref) v(e1) v(e2) i(vsupply)} $temps]
@@ -692,15 +692,12 @@ proc bukref::size::run {spec spec_path kit_path build command} {
         output [expr {[dict get $spec output_margin] * $output}] output_need $output area $area \
         virtual_tc $virtual_tc predicted $predicted worst $worst worst_temp $worst_temp \
         scores $scores]
-    set out [file join $build bandgap.tcl]
-    set temporary $out.tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel [result_file $design $spec $values $command]
-    close $channel
-    file rename -force $temporary $out
 
+    # The result is written only once the model holds against the simulation
     check_model $predicted 1e-3 [file join $folder core.txt]
     check_current $currents 0.01 [file join $folder core.txt]
+    set out [file join $build bandgap.tcl]
+    bukref::spec::write_file $out [result_file $design $spec $values $command]
     return [dict merge $values [dict create design $design out $out]]
 }
 

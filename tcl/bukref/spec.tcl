@@ -90,12 +90,19 @@ proc bukref::spec::write_value {path name value} {
     if {$updated eq $text} {
         return 0
     }
+    write_file $path $updated
+    return 1
+}
+
+# Writes a file through a temporary one, so that a stopped run never leaves
+# it half written
+proc bukref::spec::write_file {path text} {
+    file mkdir [file dirname $path]
     set temporary $path.tmp
     set channel [open $temporary w]
-    puts -nonewline $channel $updated
+    puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $path
-    return 1
 }
 
 # Number of tiles of the npn pair
