@@ -1,8 +1,8 @@
 # ==============================================================================
 # Makefile                 Steps of the bandgap flow
 # ==============================================================================
-# Each step reads only what an earlier one wrote. Steps 4, 6 and 8 (netlist,
-# views, datasheet) are not built yet and stand in signoff/pending.
+# Each step reads only what an earlier one wrote. Steps 6 and 8 (views,
+# datasheet) are not built yet and stand in signoff/pending.
 
 BUKREF  = bin/bukref
 SPEC    = spec/bandgap.tcl
@@ -10,7 +10,7 @@ CONFIG  = signoff/bandgap.toml
 LEAVES  = $(wildcard layout/leaf/*.mag)
 TOOL    = $(wildcard tcl/bukref/*.tcl) $(BUKREF)
 
-.PHONY: all extract fit size explore layout signoff test unit commit-views lock clean
+.PHONY: all extract fit size explore netlist opamp layout signoff test unit commit-views lock clean
 
 all: signoff
 
@@ -46,6 +46,21 @@ explore: kit/sg13g2.tcl
 	$(BUKREF) explore --spec $(SPEC)
 
 # ------------------------------------------------------------------------------
+# Step 4: netlist and benches
+# ------------------------------------------------------------------------------
+# Written to build/, where sign-off compares them with the committed copies
+# that its benches simulate. make commit-views copies them over.
+
+netlist: build/netlist/bukref_bandgap.spice
+
+build/netlist/bukref_bandgap.spice: build/size/bandgap.tcl $(TOOL)
+	$(BUKREF) netlist --spec $(SPEC)
+
+# The op-amp's own open-loop bench at the three corners, outside sign-off
+opamp: netlist
+	$(BUKREF) opamp --spec $(SPEC)
+
+# ------------------------------------------------------------------------------
 # Step 5: layout
 # ------------------------------------------------------------------------------
 
@@ -58,7 +73,7 @@ build/gds/bukref_qarray.gds build/netlist/bukref_qarray.spice: build/size/bandga
 # Step 7: sign-off
 # ------------------------------------------------------------------------------
 
-signoff: fit layout
+signoff: fit netlist layout
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -73,6 +88,7 @@ test:
 	@tests/stage extract $(BUKREF) extract --spec $(SPEC)
 	@tests/stage fit     $(BUKREF) fit --spec $(SPEC) --out build/kit/sg13g2.tcl
 	@tests/stage size    $(BUKREF) size --spec $(SPEC)
+	@tests/stage netlist $(BUKREF) netlist --spec $(SPEC)
 	@tests/stage layout  $(BUKREF) layout --spec $(SPEC)
 	@tests/stage signoff signoff run $(CONFIG)
 	@tests/tally
@@ -85,9 +101,12 @@ unit:
 # ------------------------------------------------------------------------------
 
 # Copy the rebuilt views over the committed ones, after a deliberate change
-commit-views: fit layout
+commit-views: fit netlist layout
 	cp build/kit/sg13g2.tcl kit/sg13g2.tcl
 	cp build/netlist/bukref_qarray.spice netlist/bukref_qarray.spice
+	cp build/netlist/bukref_bandgap.spice netlist/bukref_bandgap.spice
+	mkdir -p benches
+	cp build/benches/* benches/
 
 # Copy the locked specification into the project
 lock:

@@ -2,14 +2,14 @@
 .. sizing.rst               Sized core of the bandgap
 .. ==============================================================================
 
-==========================
-Sizing of the bandgap core
-==========================
+=====================
+Sizing of the bandgap
+=====================
 
 The core is sized by ``bin/bukref size`` from ``spec/bandgap.tcl`` and the fitted kit
 ``kit/sg13g2.tcl``. Every figure below comes from that run, as written to
 ``build/size/bandgap.tcl``, with the resistor types rppd, rsil and rppd for R1, R2 and the top
-resistors.
+resistors, unless a section names another run.
 
 1 Model
 =======
@@ -20,17 +20,27 @@ shifted by n(T) VT ln(i/IE). Every unit loses its collector-substrate leakage be
 and every resistor is built from the fitted body and contact heads of its type. VREF then follows
 from VREF = s VBE2 + I [s (R2 + Rb) + 2 Rs].
 
-The virtual TC is the one that zeroes the curvature of VREF at 27 C, and r0 follows from equation
-(41) of "Low cost curvature correction of bandgap references for integrated sensors". The top
-resistance Rb makes VREF equal at -40 and 125 C, Rp carries 5 uA and Rs sets VREF to 1.200 V at
-27 C. The model is checked against an ngspice run of the sized core with the kit's npn13G2 units
-and resistor strips and an ideal op-amp. The largest difference is 0.031 mV, at -25 C.
+For a desired virtual TC and a top resistance Rb, r0 follows from equation (41) of "Low cost
+curvature correction of bandgap references for integrated sensors", R = R1 - R2 sets 5.5 uA in
+each branch at 27 C, Rp carries 5 uA and Rs sets VREF to 1.200 V at 27 C. The first estimate zeroes
+the curvature of VREF at 27 C and makes VREF equal at -40 and 125 C. From there the virtual TC and
+Rb are moved together to the least typical box TC on the 5 C grid, with the leakage in the model.
+Each step takes VREF at every grid temperature as linear in both, finds the least spread of that
+linear sweep inside a trust region and is kept only where the spread of the model shrinks. The
+virtual TC is held where R2 is still one strip of at least 2 um (``strip_minimum``), because R2
+shrinks towards its contact heads as the virtual TC nears the 170 ppm/K of rppd. This is done for
+every candidate M, and the hold binds only for M of 80 and above.
+
+The model is checked against an ngspice run of the sized core with the kit's npn13G2 units and
+resistor strips and an ideal op-amp. The largest difference in VREF is 0.020 mV, at -20 C, against
+a limit of 1 mV, and the current that VREF sources differs by at most 0.003 %, against a limit of
+1 %.
 
 2 Chosen values
 ===============
 
-The sizing chose M = 63, so the array holds 504 Q1 and 63 Q2 units in 7 x 9 tiles. The table
-below lists the resistors at 27 C.
+The sizing chose M = 54, so the array holds 432 Q1 and 54 Q2 units in 6 x 9 tiles. The table below
+lists the resistors at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -43,39 +53,147 @@ below lists the resistors at 27 C.
    * - R1
      - rppd
      - 1
-     - 40.457
-     - 10.464
+     - 39.343
+     - 10.178
    * - R2
      - rsil
-     - 2
-     - 31.925
-     - 0.456
+     - 1
+     - 23.484
+     - 0.170
    * - Ra, Rb
      - rppd
      - 3
-     - 38.574
-     - 29.941
+     - 44.112
+     - 34.209
    * - Rs
      - rppd
-     - 3
-     - 34.761
-     - 27.002
+     - 2
+     - 49.117
+     - 25.378
    * - Rp
      - rppd
-     - 12
-     - 49.547
-     - 153.594
+     - 13
+     - 47.270
+     - 158.790
 
-The virtual TC is 36.4 ppm/K through equation (41), with r0 = 22.94. Taken from R1(T) - R2(T)
-with the contact heads, it is 28.6 ppm/K. Each device of the op-amp input pair and of its load
-mirror needs 211.8 um2 for an input offset sigma of 0.6 mV. The output stage must source
-27.6 uA, 1.3 times the most that 2I plus the Rp current reaches at any corner pair and
-temperature.
+The virtual TC is 120.2 ppm/K through equation (41), with r0 = 59.81. Taken from R1(T) - R2(T)
+with the contact heads, it is 112.3 ppm/K. The first estimate was 35.7 ppm/K with a typical box TC
+of 5.66 ppm/C, and the box optimum lowers that to 3.60 ppm/C. The optimum has four extremes of
+equal height, VREF being lowest at -40 and 105 C and highest at 25 and 125 C.
 
-3 Predictions
+3 Loop factor and offset gain
+=============================
+
+An op-amp input offset moves VREF by Vos/beta, where beta is the fall of VB - VA per volt on
+VREF. The sizing takes beta from the small-signal network of the core at 27 C. Rs feeds T from
+VREF, and Rp and both branches load T. Each branch divides T over its top resistor and the
+resistor below it in series with the small-signal resistance of its npn group, 4.81 kohm for
+either group, taken as the slope of the model's VBE with the group current. The shares of the two
+branches are 0.305 and 0.127, the divider from VREF to T is 0.430, and so beta = 0.0764.
+
+The offset step is simulated at 27 C with 0 and 1 mV on a second deck with the netlist of the
+model check, which holds a source Vos in series with the op-amp's non-inverting input. The
+operating point is started from the model's node voltages, because the ideal op-amp also holds a
+state with VREF below zero. The sizing stops unless the simulated step is within 5 % of 1/beta
+and the simulated VREF at 0 mV is within 1 mV of the model. The two figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset gain
+     - Value
+   * - 1/beta, network solve
+     - 13.08
+   * - dVREF per 1 mV of offset, ngspice
+     - 13.04 (0.3 % below)
+
+4 Mismatch budget
+=================
+
+sigma(VREF) is the root sum of squares of the npn area mismatch, the resistor ratios and the
+op-amp input sigma times 1/beta. The target of 8.5 mV (``vref_sigma``) less the npn share and the
+resistor allowance of 1.5 mV (``resistor_sigma``) sets the op-amp input sigma, and the areas of the
+input pair and the load mirror follow from it. The shares are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - sigma on VREF
+   * - npn areas, M = 54
+     - 3.98 mV
+   * - Resistor ratios, allowance
+     - 1.50 mV
+   * - Op-amp, 0.563 mV at the input times 13.08
+     - 7.36 mV
+   * - Total
+     - 8.50 mV
+
+Each device of the input pair (sg13_hv_pmos) and of the load mirror (sg13_hv_nmos) needs
+240.9 um2, with overdrives of 0.15 and 0.25 V. The op-amp step of the same run (section 9) holds
+the op-amp to the same input sigma with a fuller model, which raises these areas.
+
+The Rp current sets the split of Rs and Rp, and with it the divider from VREF to T. Three values
+were sized with the spec otherwise unchanged, 5.0 uA by ``bin/bukref size`` and the others by the
+commands below, run before it.
+
+::
+
+    mkdir -p build/trade
+    for current in 4.6 6.0; do
+        sed "s/^set rp_current .*/set rp_current ${current}e-6/" spec/bandgap.tcl \
+            > build/trade/rp_$current.tcl
+        bin/bukref size --spec build/trade/rp_$current.tcl
+        cp build/size/bandgap.tcl build/trade/rp_$current.result.tcl
+    done
+
+The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rp current
+     - 1/beta
+     - Op-amp input sigma
+     - Area per device
+     - Supply current, fast and 125 C
+   * - 4.6 uA
+     - 13.35
+     - 0.551 mV
+     - 250.7 um2
+     - 39.7 uA
+   * - 5.0 uA
+     - 13.08
+     - 0.563 mV
+     - 240.9 um2
+     - 40.7 uA
+   * - 6.0 uA
+     - 12.66
+     - 0.581 mV
+     - 225.7 um2
+     - 43.2 uA
+
+The sizing keeps 5 uA. Each further uA in Rp raises beta by only about 3 % and saves about 6 % of
+the op-amp area, but it adds 2.5 uA to the supply current at the fast corner, because the output
+stage must also source it at -40 C with its margin. A lower Rp current saves 1 uA of supply for
+4 % more area and comes within 0.2 uA of the 4.4 uA below which no zero-TC sizing exists. The box
+TC and M do not change with the Rp current.
+
+5 Output stage and supply current
+=================================
+
+The output-stage load tracks I, and the core's demand 2I + Ip per I is largest at -40 C, where it
+is 3.28 at hbt wcs with res bcs. With the margin of 1.3 the load is set to 4.269 times I
+(``load_ratio``). At hbt bcs, res bcs and 125 C the branch current is 8.12 uA, so the load takes
+34.7 uA there, and with 6.0 uA for the op-amp's first stage and bias (``opamp_current``) the
+supply current is 40.7 uA (``idd_fast_hot``). The load feeds the core, so 2I + Ip is not added
+again. The largest current that VREF sources at any corner pair and temperature is 21.2 uA, and
+the output stage is sized for 1.3 times that, 27.6 uA (``output_current``).
+
+6 Predictions
 =============
 
-The predicted figures at typical are given below.
+The predicted figures are given below. sigma(TC) holds the npn area mismatch only.
 
 .. list-table::
    :header-rows: 1
@@ -84,32 +202,267 @@ The predicted figures at typical are given below.
      - Predicted
      - Limit
    * - Box TC, typical
-     - 6.64 ppm/C
+     - 3.60 ppm/C
      - 15 ppm/C (stretch 5 ppm/C)
    * - Box TC, worst of the three sign-off corners
-     - 24.38 ppm/C (hbt wcs with res wcs)
+     - 24.39 ppm/C (hbt wcs with res wcs)
+     - 40 ppm/C
+   * - Box TC, worst of the nine corner pairs
+     - 36.71 ppm/C (hbt wcs with res bcs)
      - 40 ppm/C
    * - sigma(VREF)
-     - 6.79 mV (npn 3.66 mV, op-amp 5.72 mV)
+     - 8.50 mV (npn 3.98 mV, op-amp 7.36 mV, resistors 1.50 mV)
      - 12 mV
    * - sigma(TC), npn area mismatch
-     - 10.16 ppm/C
+     - 11.04 ppm/C
      - none
    * - Box TC plus 3.2 sigma(TC)
-     - 39.14 ppm/C
+     - 38.93 ppm/C
      - 40 ppm/C
+   * - Supply current, hbt bcs, res bcs, 125 C
+     - 40.7 uA
+     - 50 uA
 
-Resistor mismatch is not part of the predicted sigma(VREF).
+The box optimum is set at typical, and it costs TC at the corners. At the same M = 54 the first
+estimate predicts 29.81 ppm/C at hbt wcs with res bcs, where the optimum predicts 36.71 ppm/C,
+above the corner target of 32 ppm/C and within the 40 ppm/C limit.
 
-4 Leakage of the npn units
+7 Core current
+==============
+
+The leakage of the Q1 group grows with M and falls, relative to the unit current, with the core
+current, while the supply current grows with the core current. Five core currents were sized, each
+with its own M, by the commands below. Each run rewrites ``build/size/``, so ``bin/bukref size`` is
+run last.
+
+::
+
+    mkdir -p build/trade
+    for current in 4.5 5.0 6.5 7.0; do
+        sed "s/^set core_current .*/set core_current ${current}e-6/" spec/bandgap.tcl \
+            > build/trade/core_$current.tcl
+        bin/bukref size --spec build/trade/core_$current.tcl
+        cp build/size/bandgap.tcl build/trade/core_$current.result.tcl
+    done
+    bin/bukref size
+
+The results are given below. The supply current is at hbt bcs, res bcs and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core current
+     - M
+     - Box TC, typical
+     - sigma(TC)
+     - Box TC plus 3.2 sigma(TC)
+     - 1/beta
+     - Area per op-amp device
+     - Supply current
+   * - 4.5 uA
+     - 56
+     - 4.63 ppm/C
+     - 11.01 ppm/C
+     - 39.87 ppm/C
+     - 12.69
+     - 226.2 um2
+     - 36.6 uA
+   * - 5.0 uA
+     - 54
+     - 3.98 ppm/C
+     - 11.11 ppm/C
+     - 39.53 ppm/C
+     - 12.86
+     - 233.4 um2
+     - 38.6 uA
+   * - 5.5 uA
+     - 54
+     - 3.60 ppm/C
+     - 11.04 ppm/C
+     - 38.93 ppm/C
+     - 13.08
+     - 240.9 um2
+     - 40.7 uA
+   * - 6.5 uA
+     - 48
+     - 2.68 ppm/C
+     - 11.50 ppm/C
+     - 39.47 ppm/C
+     - 13.79
+     - 274.3 um2
+     - 44.8 uA
+   * - 7.0 uA
+     - 48
+     - 2.49 ppm/C
+     - 11.44 ppm/C
+     - 39.10 ppm/C
+     - 14.30
+     - 294.0 um2
+     - 46.8 uA
+
+The sizing takes 5.5 uA. It leaves the most room under the 40 ppm/C of the mismatch row
+(1.07 ppm/C) and the typical TC is 3.60 ppm/C, so the op-amp's offset drift, which this sizing
+does not model, has 1.4 ppm/C of the 5 ppm/C stretch row. Its supply current is 0.7 uA above the
+40 uA target and 9.3 uA inside the 50 uA limit. 5.0 uA meets the supply target with 38.6 uA, but
+it leaves only 0.47 ppm/C under the mismatch row and 1.0 ppm/C for offset drift. The higher
+currents need far more supply current and op-amp area for little more TC margin, because M only
+falls to 48.
+
+8 Leakage of the npn units
 ==========================
 
 At 125 C each npn13G2 unit loses about 85 pA from its collector to the substrate (the
-``leakage`` rows of ``kit/sg13g2.tcl``). With M = 63 and 5.5 uA in each branch, a Q1 unit carries
-only about 11 nA, so the Q1 group loses close to 1 % of its current at 125 C while Q2 loses 0.1 %.
-This raises VREF at the hot end. The sizing models it. A trial of the same sizing code at M = 64
-with the leakage table set to zero, run once outside the tool and repeated by no test, predicted
-a typical box TC of 0.5 ppm/C, where the sizing with the leakage predicts 6.6 ppm/C. The typical box TC is
-therefore set by the leakage, and it grows with M, against the mismatch that falls with M. This
-is why the least M that meets the mismatch budget is chosen, and why the stretch row of 5 ppm/C
-is expected to be missed at this core current.
+``leakage`` rows of ``kit/sg13g2.tcl``). With M = 54 and 7.3 uA in each branch at 125 C, a Q1 unit
+carries 17 nA, so the Q1 group loses 0.5 % of its current while Q2 loses 0.06 %. This raises VREF
+at the hot end, which the sizing models. A trial of the same sizing code at M = 54 with the leakage
+set to 1e-30 A, run once outside the tool and repeated by no test, predicted a typical box TC of
+0.45 ppm/C for the first estimate and 0.27 ppm/C at the box optimum, where the sizing with the
+leakage predicts 5.66 and 3.60 ppm/C. The typical box TC is therefore set by the leakage, and it
+grows with M, against the mismatch that falls with M. This is why the least M that meets the
+mismatch budget is chosen.
+
+9 Op-amp, bias and start-up
+===========================
+
+``bin/bukref size`` sizes the op-amp, its bias and the start-up after the core, from the MOS
+tables of ``kit/sg13g2.tcl``, and writes them to ``build/size/opamp.tcl``. Every width comes from
+the current density at typical and 27 C for the length and overdrive of the device's group.
+Mirrors are fingers of one unit, so their ratios are whole numbers, and no finger is wider than
+10 um. All MOS devices are thick-oxide, so sg13_lv_nmos is not used.
+
+The op-amp is a folded cascode. Its PMOS input pair takes A at the gate of the device whose drain
+feeds the diode side of the cascoded PMOS mirror, so A is the inverting input. NMOS sinks fold
+the pair into NMOS cascodes, and the first stage drives an NMOS common-source driver whose PMOS
+current-source load feeds VREF. A MIM capacitor with an rppd zero resistor compensates from the
+first stage's output to VREF. The first stage's gain makes the driver's gate movement over
+temperature negligible at the input, which is the first choice of review finding 13.
+
+The bias is a PTAT current of its own, VT ln 8 over an rppd chain between a 1 and an 8 unit
+npn13G2 pair held equal by an NMOS pair and a PMOS mirror. It tracks the core current I, and its
+unit is I/8 at 27 C. It has its own start-up, a PMOS that injects into the NMOS gate until an
+8-finger mirror of the bias lifts its gate over a weak pull-down. The core's start-up injects
+current into B through a weak NMOS while VREF is below the threshold of an NMOS sense device, and
+is off at the operating point. An earlier form that biased the op-amp from replicas of the core's
+own npn groups held a second stable state with VREF between 0.5 and 0.87 V from 1.8 to 3.35 V of
+supply at ff (one ngspice DC sweep of the supply from 0 V, run once by hand), because the output
+stage then starves with the core, so the bias was made independent of the core.
+
+The groups and their rules are given below. Currents are at 27 C, in units of I/8 = 0.6875 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Current
+     - Length
+     - Rule
+   * - Input pair
+     - MP1, MP2, 15 fingers of 9.81 um
+     - 1 unit each
+     - 4 um
+     - area from the input sigma (below), weak inversion
+   * - Sinks
+     - MN1, MN2, 2 fingers of 9.19 um; master MNB
+     - 2 units each
+     - 32 um
+     - area from the input sigma at an overdrive of 0.25 V
+   * - Top mirror
+     - MM1, MM2, 4 fingers of 9.19 um
+     - 1 unit each
+     - 16 um
+     - area from the input sigma, overdrive 0.12 V
+   * - Cascodes
+     - MC1, MC2, MPC1, MPC2
+     - 1 unit each
+     - 4 um
+     - overdrive 0.10 V
+   * - Cascode gate diodes
+     - MNCN, MPCP
+     - 1 unit each
+     - 16 um
+     - sized for half a unit at 0.40 V, so the sinks keep 0.37 V and the mirror 0.33 V of drain voltage at tt and 27 C
+   * - Tail, bias mirrors
+     - MPT (2 fingers), MPA, MPB, MPN, MPCN, 4.12 um fingers
+     - 1 unit a finger
+     - 4 um
+     - overdrive 0.20 V
+   * - Output load
+     - ML, 34 fingers of 4.12 um
+     - 23.4 uA
+     - 4 um
+     - load_ratio 4.269 times I
+   * - Driver
+     - MD, 3 fingers of 7.69 um
+     - 7.4 uA
+     - 2 um
+     - overdrive 0.10 V at the 27 C demand
+   * - Miller capacitor
+     - CC, cap_cmim 45.6 x 45.6 um
+     - 3.11 pF
+     - -
+     - beta gm1 / (2 pi 80 kHz)
+   * - Bias resistor
+     - RB, 7 rppd strips of 44.25 um
+     - 80.07 kohm
+     - -
+     - n VT ln 8 over one unit
+
+The input sigma of the op-amp is the root sum of squares of the pair's VT and current-factor
+mismatch and those of the sinks and the top mirror, each referred to the input by the ratio of its
+gm to the pair's. The kit's mismatch library gives 4.5 and 7 mV um for the delvto of hv PMOS and
+NMOS devices. The pair's gm/ID is taken at the tables' lowest overdrive of 0.05 V, which is below
+its weak-inversion value and so does not understate the other devices' share. The three areas are
+raised together in steps of 1.25 from the sizing's 240.9 um2 until the input sigma meets the
+sizing's 0.563 mV. That took 2.44 times, and the model then gives 0.382 mV. The sizing's own
+estimate of section 4 left out the top mirror and took the pair at 0.15 V of overdrive. With
+that estimate's areas, a first sign-off run gave a sigma of 0.81 mV for VB - VA over the 40
+samples, against 0.89 mV from this model.
+
+10 Op-amp bench
+===============
+
+``benches/opamp.sp`` holds the op-amp alone. Its non-inverting input sits at 0.6 V, its
+inverting input follows OUT at DC through a large inductor, so that OUT rests at 1.2 V, and a
+resistor draws the core's demand of 2I + Ip from OUT. ``make opamp`` (``bin/bukref opamp``) runs
+it at the three corners of the specification and three temperatures. Its figures are given below.
+The offset is the input difference at the operating point, and gain, unity-gain frequency and
+phase are those of the open loop with 5 pF on OUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Offset (mV)
+     - Gain (dB)
+     - Unity gain (kHz)
+     - Phase there (deg)
+   * - tt
+     - -40, 27, 125 C
+     - 0.0125, 0.0122, 0.0149
+     - 113.4, 115.9, 106.1
+     - 482, 520, 522
+     - 45.6, 53.5, 56.2
+   * - slow
+     - -40, 27, 125 C
+     - 0.0036, 0.0035, 0.0063
+     - 106.0, 114.0, 109.8
+     - 304, 424, 434
+     - 32.6, 53.6, 57.4
+   * - fast
+     - -40, 27, 125 C
+     - 0.0448, 0.0447, 0.0460
+     - 112.6, 115.4, 99.4
+     - 606, 628, 623
+     - 47.9, 52.9, 55.1
+
+The systematic offset stays below 0.05 mV, against the 0.15 mV that the plan allows, and the gain
+is at least 99 dB, against 80 dB. With the loop factor of 0.0764 the loop crosses over near
+23 to 48 kHz. The phase at the op-amp's own unity gain is that of a follower and is not the loop's
+phase margin, which the stability bench of a later step measures. The low 32.6 degrees at slow
+and -40 C comes from the pole of the top mirror's gates, whose area the input sigma sets.
+``tests/opamp.test`` compares the offset at tt and 27 C with VB - VA of the whole block, and the
+unity-gain frequency with gm / (2 pi Cc) and half of it, where the mirror pole has taken half of
+the pair's current.
+

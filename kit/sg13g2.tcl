@@ -165,6 +165,1037 @@ strip rppd   wcs        1.00    282.60884     170.00   0.4000    69.9987    -950
 strip rhigh  wcs        1.00   1847.82818   -2300.00   2.1000   159.9957   -2299.94   2.0998
 
 # ------------------------------------------------------------------------------
+# MOS units
+# ------------------------------------------------------------------------------
+# Generated with the rest of the file, from the mos runs. Each unit is one finger
+# of W = 10 um at a fixed |VDS|, with source and bulk on the rail, and VGS is
+# swept in 5 mV steps at each corner and temperature. VT is the VGS at which
+# gm/ID falls fastest (the gm/ID method), as |VGS| in V. At VGS = VT + overdrive
+# the density is ID/(W/L) in A per square, gm/ID is in 1/V and the gain is gm/gds.
+# Lengths are in um and temperatures in C.
+
+#        device          w_um    vds
+mos_unit sg13_hv_pmos   10.00   1.00
+mos_unit sg13_hv_nmos   10.00   1.00
+mos_unit sg13_lv_nmos   10.00   0.60
+
+#      device        corner  l_um  temp       vt
+mos_vt sg13_hv_pmos  tt      1.00   -40  0.70869
+mos_vt sg13_hv_pmos  tt      1.00    27  0.64702
+mos_vt sg13_hv_pmos  tt      1.00   125  0.53548
+mos_vt sg13_hv_pmos  tt      2.00   -40  0.72346
+mos_vt sg13_hv_pmos  tt      2.00    27  0.65848
+mos_vt sg13_hv_pmos  tt      2.00   125  0.54201
+mos_vt sg13_hv_pmos  tt      4.00   -40  0.72883
+mos_vt sg13_hv_pmos  tt      4.00    27  0.66230
+mos_vt sg13_hv_pmos  tt      4.00   125  0.54376
+mos_vt sg13_hv_pmos  tt      8.00   -40  0.73089
+mos_vt sg13_hv_pmos  tt      8.00    27  0.66366
+mos_vt sg13_hv_pmos  tt      8.00   125  0.54426
+mos_vt sg13_hv_pmos  tt     16.00   -40  0.73172
+mos_vt sg13_hv_pmos  tt     16.00    27  0.66416
+mos_vt sg13_hv_pmos  tt     16.00   125  0.54464
+mos_vt sg13_hv_pmos  tt     32.00   -40  0.73209
+mos_vt sg13_hv_pmos  tt     32.00    27  0.66437
+mos_vt sg13_hv_pmos  tt     32.00   125  0.54538
+mos_vt sg13_hv_pmos  ss      1.00   -40  0.76096
+mos_vt sg13_hv_pmos  ss      1.00    27  0.69812
+mos_vt sg13_hv_pmos  ss      1.00   125  0.58466
+mos_vt sg13_hv_pmos  ss      2.00   -40  0.77409
+mos_vt sg13_hv_pmos  ss      2.00    27  0.70787
+mos_vt sg13_hv_pmos  ss      2.00   125  0.58948
+mos_vt sg13_hv_pmos  ss      4.00   -40  0.77896
+mos_vt sg13_hv_pmos  ss      4.00    27  0.71124
+mos_vt sg13_hv_pmos  ss      4.00   125  0.59071
+mos_vt sg13_hv_pmos  ss      8.00   -40  0.78083
+mos_vt sg13_hv_pmos  ss      8.00    27  0.71236
+mos_vt sg13_hv_pmos  ss      8.00   125  0.59100
+mos_vt sg13_hv_pmos  ss     16.00   -40  0.78158
+mos_vt sg13_hv_pmos  ss     16.00    27  0.71277
+mos_vt sg13_hv_pmos  ss     16.00   125  0.59129
+mos_vt sg13_hv_pmos  ss     32.00   -40  0.78190
+mos_vt sg13_hv_pmos  ss     32.00    27  0.71294
+mos_vt sg13_hv_pmos  ss     32.00   125  0.59195
+mos_vt sg13_hv_pmos  ff      1.00   -40  0.65632
+mos_vt sg13_hv_pmos  ff      1.00    27  0.59586
+mos_vt sg13_hv_pmos  ff      1.00   125  0.48619
+mos_vt sg13_hv_pmos  ff      2.00   -40  0.67275
+mos_vt sg13_hv_pmos  ff      2.00    27  0.60901
+mos_vt sg13_hv_pmos  ff      2.00   125  0.49452
+mos_vt sg13_hv_pmos  ff      4.00   -40  0.67864
+mos_vt sg13_hv_pmos  ff      4.00    27  0.61334
+mos_vt sg13_hv_pmos  ff      4.00   125  0.49675
+mos_vt sg13_hv_pmos  ff      8.00   -40  0.68089
+mos_vt sg13_hv_pmos  ff      8.00    27  0.61488
+mos_vt sg13_hv_pmos  ff      8.00   125  0.49742
+mos_vt sg13_hv_pmos  ff     16.00   -40  0.68180
+mos_vt sg13_hv_pmos  ff     16.00    27  0.61546
+mos_vt sg13_hv_pmos  ff     16.00   125  0.49792
+mos_vt sg13_hv_pmos  ff     32.00   -40  0.68221
+mos_vt sg13_hv_pmos  ff     32.00    27  0.61570
+mos_vt sg13_hv_pmos  ff     32.00   125  0.49874
+
+mos_vt sg13_hv_nmos  tt      1.00   -40  0.65173
+mos_vt sg13_hv_nmos  tt      1.00    27  0.61419
+mos_vt sg13_hv_nmos  tt      1.00   125  0.53973
+mos_vt sg13_hv_nmos  tt      2.00   -40  0.62627
+mos_vt sg13_hv_nmos  tt      2.00    27  0.58314
+mos_vt sg13_hv_nmos  tt      2.00   125  0.50047
+mos_vt sg13_hv_nmos  tt      4.00   -40  0.60984
+mos_vt sg13_hv_nmos  tt      4.00    27  0.56412
+mos_vt sg13_hv_nmos  tt      4.00   125  0.47757
+mos_vt sg13_hv_nmos  tt      8.00   -40  0.60080
+mos_vt sg13_hv_nmos  tt      8.00    27  0.55384
+mos_vt sg13_hv_nmos  tt      8.00   125  0.46552
+mos_vt sg13_hv_nmos  tt     16.00   -40  0.59604
+mos_vt sg13_hv_nmos  tt     16.00    27  0.54850
+mos_vt sg13_hv_nmos  tt     16.00   125  0.45931
+mos_vt sg13_hv_nmos  tt     32.00   -40  0.59358
+mos_vt sg13_hv_nmos  tt     32.00    27  0.54577
+mos_vt sg13_hv_nmos  tt     32.00   125  0.45615
+mos_vt sg13_hv_nmos  ss      1.00   -40  0.69659
+mos_vt sg13_hv_nmos  ss      1.00    27  0.65827
+mos_vt sg13_hv_nmos  ss      1.00   125  0.58262
+mos_vt sg13_hv_nmos  ss      2.00   -40  0.66993
+mos_vt sg13_hv_nmos  ss      2.00    27  0.62597
+mos_vt sg13_hv_nmos  ss      2.00   125  0.54194
+mos_vt sg13_hv_nmos  ss      4.00   -40  0.65375
+mos_vt sg13_hv_nmos  ss      4.00    27  0.60715
+mos_vt sg13_hv_nmos  ss      4.00   125  0.51930
+mos_vt sg13_hv_nmos  ss      8.00   -40  0.64501
+mos_vt sg13_hv_nmos  ss      8.00    27  0.59715
+mos_vt sg13_hv_nmos  ss      8.00   125  0.50743
+mos_vt sg13_hv_nmos  ss     16.00   -40  0.64042
+mos_vt sg13_hv_nmos  ss     16.00    27  0.59197
+mos_vt sg13_hv_nmos  ss     16.00   125  0.50140
+mos_vt sg13_hv_nmos  ss     32.00   -40  0.63801
+mos_vt sg13_hv_nmos  ss     32.00    27  0.58935
+mos_vt sg13_hv_nmos  ss     32.00   125  0.49831
+mos_vt sg13_hv_nmos  ff      1.00   -40  0.60491
+mos_vt sg13_hv_nmos  ff      1.00    27  0.56803
+mos_vt sg13_hv_nmos  ff      1.00   125  0.49474
+mos_vt sg13_hv_nmos  ff      2.00   -40  0.58044
+mos_vt sg13_hv_nmos  ff      2.00    27  0.53811
+mos_vt sg13_hv_nmos  ff      2.00   125  0.45672
+mos_vt sg13_hv_nmos  ff      4.00   -40  0.56367
+mos_vt sg13_hv_nmos  ff      4.00    27  0.51879
+mos_vt sg13_hv_nmos  ff      4.00   125  0.43361
+mos_vt sg13_hv_nmos  ff      8.00   -40  0.55435
+mos_vt sg13_hv_nmos  ff      8.00    27  0.50823
+mos_vt sg13_hv_nmos  ff      8.00   125  0.42127
+mos_vt sg13_hv_nmos  ff     16.00   -40  0.54944
+mos_vt sg13_hv_nmos  ff     16.00    27  0.50271
+mos_vt sg13_hv_nmos  ff     16.00   125  0.41492
+mos_vt sg13_hv_nmos  ff     32.00   -40  0.54686
+mos_vt sg13_hv_nmos  ff     32.00    27  0.49993
+mos_vt sg13_hv_nmos  ff     32.00   125  0.41166
+
+mos_vt sg13_lv_nmos  tt      1.00   -40  0.26688
+mos_vt sg13_lv_nmos  tt      1.00    27  0.22060
+mos_vt sg13_lv_nmos  tt      1.00   125  0.13869
+mos_vt sg13_lv_nmos  tt      2.00   -40  0.24770
+mos_vt sg13_lv_nmos  tt      2.00    27  0.20169
+mos_vt sg13_lv_nmos  tt      2.00   125  0.11974
+mos_vt sg13_lv_nmos  ss      1.00   -40  0.30815
+mos_vt sg13_lv_nmos  ss      1.00    27  0.26166
+mos_vt sg13_lv_nmos  ss      1.00   125  0.17949
+mos_vt sg13_lv_nmos  ss      2.00   -40  0.28501
+mos_vt sg13_lv_nmos  ss      2.00    27  0.23858
+mos_vt sg13_lv_nmos  ss      2.00   125  0.15615
+mos_vt sg13_lv_nmos  ff      1.00   -40  0.22788
+mos_vt sg13_lv_nmos  ff      1.00    27  0.18206
+mos_vt sg13_lv_nmos  ff      1.00   125  0.10076
+mos_vt sg13_lv_nmos  ff      2.00   -40  0.21250
+mos_vt sg13_lv_nmos  ff      2.00    27  0.16702
+mos_vt sg13_lv_nmos  ff      2.00   125  0.08569
+
+#         device        corner  l_um  temp overdrive     density   gm_id     gain
+mos_point sg13_hv_pmos  tt      1.00   -40      0.05 1.25757e-07  18.210  1055.14
+mos_point sg13_hv_pmos  tt      1.00   -40      0.10 2.78283e-07  13.841   934.78
+mos_point sg13_hv_pmos  tt      1.00   -40      0.15 5.13971e-07  10.892   822.58
+mos_point sg13_hv_pmos  tt      1.00   -40      0.20 8.39246e-07   8.869   722.59
+mos_point sg13_hv_pmos  tt      1.00   -40      0.25 1.25862e-06   7.418   634.31
+mos_point sg13_hv_pmos  tt      1.00   -40      0.30 1.77320e-06   6.343   556.01
+mos_point sg13_hv_pmos  tt      1.00   -40      0.40 3.08816e-06   4.870   422.42
+mos_point sg13_hv_pmos  tt      1.00    27      0.05 1.39369e-07  14.826   971.99
+mos_point sg13_hv_pmos  tt      1.00    27      0.10 2.71193e-07  11.933   872.13
+mos_point sg13_hv_pmos  tt      1.00    27      0.15 4.64992e-07   9.779   776.29
+mos_point sg13_hv_pmos  tt      1.00    27      0.20 7.26978e-07   8.176   688.27
+mos_point sg13_hv_pmos  tt      1.00    27      0.25 1.06011e-06   6.969   608.57
+mos_point sg13_hv_pmos  tt      1.00    27      0.30 1.46614e-06   6.040   536.42
+mos_point sg13_hv_pmos  tt      1.00    27      0.40 2.49920e-06   4.722   410.65
+mos_point sg13_hv_pmos  tt      1.00   125      0.05 1.58669e-07  11.377   857.76
+mos_point sg13_hv_pmos  tt      1.00   125      0.10 2.68121e-07   9.695   780.51
+mos_point sg13_hv_pmos  tt      1.00   125      0.15 4.19912e-07   8.301   704.20
+mos_point sg13_hv_pmos  tt      1.00   125      0.20 6.17689e-07   7.179   631.66
+mos_point sg13_hv_pmos  tt      1.00   125      0.25 8.64024e-07   6.278   563.86
+mos_point sg13_hv_pmos  tt      1.00   125      0.30 1.16057e-06   5.550   500.82
+mos_point sg13_hv_pmos  tt      1.00   125      0.40 1.90774e-06   4.459   387.77
+mos_point sg13_hv_pmos  tt      2.00   -40      0.05 1.24237e-07  18.149  2737.51
+mos_point sg13_hv_pmos  tt      2.00   -40      0.10 2.74124e-07  13.786  2218.53
+mos_point sg13_hv_pmos  tt      2.00   -40      0.15 5.04527e-07  10.851  1811.34
+mos_point sg13_hv_pmos  tt      2.00   -40      0.20 8.22617e-07   8.825  1499.38
+mos_point sg13_hv_pmos  tt      2.00   -40      0.25 1.23115e-06   7.380  1258.27
+mos_point sg13_hv_pmos  tt      2.00   -40      0.30 1.73145e-06   6.310  1068.49
+mos_point sg13_hv_pmos  tt      2.00   -40      0.40 3.00730e-06   4.848   791.09
+mos_point sg13_hv_pmos  tt      2.00    27      0.05 1.33916e-07  14.781  2369.64
+mos_point sg13_hv_pmos  tt      2.00    27      0.10 2.60040e-07  11.895  1985.03
+mos_point sg13_hv_pmos  tt      2.00    27      0.15 4.45068e-07   9.746  1664.47
+mos_point sg13_hv_pmos  tt      2.00    27      0.20 6.94761e-07   8.147  1405.95
+mos_point sg13_hv_pmos  tt      2.00    27      0.25 1.01183e-06   6.946  1198.14
+mos_point sg13_hv_pmos  tt      2.00    27      0.30 1.39792e-06   6.022  1029.62
+mos_point sg13_hv_pmos  tt      2.00    27      0.40 2.37957e-06   4.712   775.42
+mos_point sg13_hv_pmos  tt      2.00   125      0.05 1.48708e-07  11.346  1930.41
+mos_point sg13_hv_pmos  tt      2.00   125      0.10 2.50935e-07   9.670  1678.19
+mos_point sg13_hv_pmos  tt      2.00   125      0.15 3.92548e-07   8.280  1453.37
+mos_point sg13_hv_pmos  tt      2.00   125      0.20 5.76915e-07   7.163  1260.47
+mos_point sg13_hv_pmos  tt      2.00   125      0.25 8.06434e-07   6.267  1097.19
+mos_point sg13_hv_pmos  tt      2.00   125      0.30 1.08269e-06   5.542   959.09
+mos_point sg13_hv_pmos  tt      2.00   125      0.40 1.77894e-06   4.458   740.68
+mos_point sg13_hv_pmos  tt      4.00   -40      0.05 1.20203e-07  18.154  5011.97
+mos_point sg13_hv_pmos  tt      4.00   -40      0.10 2.65271e-07  13.789  3843.16
+mos_point sg13_hv_pmos  tt      4.00   -40      0.15 4.88300e-07  10.854  3010.91
+mos_point sg13_hv_pmos  tt      4.00   -40      0.20 7.96295e-07   8.829  2417.85
+mos_point sg13_hv_pmos  tt      4.00   -40      0.25 1.19202e-06   7.385  1983.76
+mos_point sg13_hv_pmos  tt      4.00   -40      0.30 1.67690e-06   6.317  1656.27
+mos_point sg13_hv_pmos  tt      4.00   -40      0.40 2.91465e-06   4.856  1200.40
+mos_point sg13_hv_pmos  tt      4.00    27      0.05 1.28712e-07  14.791  4169.77
+mos_point sg13_hv_pmos  tt      4.00    27      0.10 2.50037e-07  11.902  3357.30
+mos_point sg13_hv_pmos  tt      4.00    27      0.15 4.28100e-07   9.753  2727.11
+mos_point sg13_hv_pmos  tt      4.00    27      0.20 6.68504e-07   8.154  2247.31
+mos_point sg13_hv_pmos  tt      4.00    27      0.25 9.73943e-07   6.953  1878.91
+mos_point sg13_hv_pmos  tt      4.00    27      0.30 1.34611e-06   6.030  1591.16
+mos_point sg13_hv_pmos  tt      4.00    27      0.40 2.29339e-06   4.722  1176.53
+mos_point sg13_hv_pmos  tt      4.00   125      0.05 1.42495e-07  11.348  3208.34
+mos_point sg13_hv_pmos  tt      4.00   125      0.10 2.40482e-07   9.672  2732.98
+mos_point sg13_hv_pmos  tt      4.00   125      0.15 3.76255e-07   8.284  2322.09
+mos_point sg13_hv_pmos  tt      4.00   125      0.20 5.53080e-07   7.168  1981.06
+mos_point sg13_hv_pmos  tt      4.00   125      0.25 7.73306e-07   6.272  1701.27
+mos_point sg13_hv_pmos  tt      4.00   125      0.30 1.03851e-06   5.548  1471.34
+mos_point sg13_hv_pmos  tt      4.00   125      0.40 1.70755e-06   4.466  1121.87
+mos_point sg13_hv_pmos  tt      8.00   -40      0.05 1.17418e-07  18.166  7690.50
+mos_point sg13_hv_pmos  tt      8.00   -40      0.10 2.59253e-07  13.798  5768.91
+mos_point sg13_hv_pmos  tt      8.00   -40      0.15 4.77430e-07  10.863  4451.08
+mos_point sg13_hv_pmos  tt      8.00   -40      0.20 7.78896e-07   8.837  3536.37
+mos_point sg13_hv_pmos  tt      8.00   -40      0.25 1.16647e-06   7.394  2879.24
+mos_point sg13_hv_pmos  tt      8.00   -40      0.30 1.64166e-06   6.325  2390.25
+mos_point sg13_hv_pmos  tt      8.00   -40      0.40 2.85591e-06   4.865  1719.12
+mos_point sg13_hv_pmos  tt      8.00    27      0.05 1.25660e-07  14.799  6295.34
+mos_point sg13_hv_pmos  tt      8.00    27      0.10 2.44206e-07  11.909  4992.92
+mos_point sg13_hv_pmos  tt      8.00    27      0.15 4.18265e-07   9.760  4009.41
+mos_point sg13_hv_pmos  tt      8.00    27      0.20 6.53377e-07   8.161  3275.72
+mos_point sg13_hv_pmos  tt      8.00    27      0.25 9.52245e-07   6.961  2720.98
+mos_point sg13_hv_pmos  tt      8.00    27      0.30 1.31660e-06   6.038  2292.78
+mos_point sg13_hv_pmos  tt      8.00    27      0.40 2.24481e-06   4.730  1683.63
+mos_point sg13_hv_pmos  tt      8.00   125      0.05 1.39326e-07  11.349  4603.18
+mos_point sg13_hv_pmos  tt      8.00   125      0.10 2.35141e-07   9.673  3938.94
+mos_point sg13_hv_pmos  tt      8.00   125      0.15 3.67921e-07   8.286  3345.52
+mos_point sg13_hv_pmos  tt      8.00   125      0.20 5.40886e-07   7.170  2848.37
+mos_point sg13_hv_pmos  tt      8.00   125      0.25 7.56365e-07   6.275  2440.06
+mos_point sg13_hv_pmos  tt      8.00   125      0.30 1.01594e-06   5.552  2105.23
+mos_point sg13_hv_pmos  tt      8.00   125      0.40 1.67116e-06   4.470  1598.95
+mos_point sg13_hv_pmos  tt     16.00   -40      0.05 1.15764e-07  18.177 11046.74
+mos_point sg13_hv_pmos  tt     16.00   -40      0.10 2.55727e-07  13.806  8227.95
+mos_point sg13_hv_pmos  tt     16.00   -40      0.15 4.71123e-07  10.870  6317.90
+mos_point sg13_hv_pmos  tt     16.00   -40      0.20 7.68878e-07   8.844  5003.04
+mos_point sg13_hv_pmos  tt     16.00   -40      0.25 1.15185e-06   7.400  4063.90
+mos_point sg13_hv_pmos  tt     16.00   -40      0.30 1.62158e-06   6.332  3367.97
+mos_point sg13_hv_pmos  tt     16.00   -40      0.40 2.82271e-06   4.871  2416.81
+mos_point sg13_hv_pmos  tt     16.00    27      0.05 1.23982e-07  14.806  8992.87
+mos_point sg13_hv_pmos  tt     16.00    27      0.10 2.41014e-07  11.915  7098.31
+mos_point sg13_hv_pmos  tt     16.00    27      0.15 4.12902e-07   9.765  5679.76
+mos_point sg13_hv_pmos  tt     16.00    27      0.20 6.45152e-07   8.166  4628.23
+mos_point sg13_hv_pmos  tt     16.00    27      0.25 9.40479e-07   6.965  3836.93
+mos_point sg13_hv_pmos  tt     16.00    27      0.30 1.30064e-06   6.042  3228.30
+mos_point sg13_hv_pmos  tt     16.00    27      0.40 2.21865e-06   4.734  2365.73
+mos_point sg13_hv_pmos  tt     16.00   125      0.05 1.38127e-07  11.338  5985.74
+mos_point sg13_hv_pmos  tt     16.00   125      0.10 2.33005e-07   9.665  5286.94
+mos_point sg13_hv_pmos  tt     16.00   125      0.15 3.64448e-07   8.280  4566.13
+mos_point sg13_hv_pmos  tt     16.00   125      0.20 5.35643e-07   7.166  3923.51
+mos_point sg13_hv_pmos  tt     16.00   125      0.25 7.48908e-07   6.273  3378.93
+mos_point sg13_hv_pmos  tt     16.00   125      0.30 1.00582e-06   5.550  2924.55
+mos_point sg13_hv_pmos  tt     16.00   125      0.40 1.65443e-06   4.471  2228.43
+mos_point sg13_hv_pmos  tt     32.00   -40      0.05 1.14866e-07  18.183 15516.25
+mos_point sg13_hv_pmos  tt     32.00   -40      0.10 2.53811e-07  13.811 11533.91
+mos_point sg13_hv_pmos  tt     32.00   -40      0.15 4.67694e-07  10.874  8844.60
+mos_point sg13_hv_pmos  tt     32.00   -40      0.20 7.63430e-07   8.848  6997.60
+mos_point sg13_hv_pmos  tt     32.00   -40      0.25 1.14389e-06   7.404  5680.52
+mos_point sg13_hv_pmos  tt     32.00   -40      0.30 1.61067e-06   6.335  4705.64
+mos_point sg13_hv_pmos  tt     32.00   -40      0.40 2.80466e-06   4.874  3374.77
+mos_point sg13_hv_pmos  tt     32.00    27      0.05 1.23081e-07  14.809 12610.36
+mos_point sg13_hv_pmos  tt     32.00    27      0.10 2.39303e-07  11.918  9940.45
+mos_point sg13_hv_pmos  tt     32.00    27      0.15 4.10030e-07   9.768  7946.11
+mos_point sg13_hv_pmos  tt     32.00    27      0.20 6.40752e-07   8.169  6470.37
+mos_point sg13_hv_pmos  tt     32.00    27      0.25 9.34189e-07   6.968  5361.31
+mos_point sg13_hv_pmos  tt     32.00    27      0.30 1.29211e-06   6.045  4509.12
+mos_point sg13_hv_pmos  tt     32.00    27      0.40 2.20468e-06   4.737  3302.59
+mos_point sg13_hv_pmos  tt     32.00   125      0.05 1.38418e-07  11.309  6795.18
+mos_point sg13_hv_pmos  tt     32.00   125      0.10 2.33193e-07   9.642  6462.56
+mos_point sg13_hv_pmos  tt     32.00   125      0.15 3.64369e-07   8.262  5834.87
+mos_point sg13_hv_pmos  tt     32.00   125      0.20 5.35103e-07   7.152  5151.26
+mos_point sg13_hv_pmos  tt     32.00   125      0.25 7.47696e-07   6.262  4512.58
+mos_point sg13_hv_pmos  tt     32.00   125      0.30 1.00372e-06   5.542  3949.55
+mos_point sg13_hv_pmos  tt     32.00   125      0.40 1.64991e-06   4.466  3048.33
+mos_point sg13_hv_pmos  ss      1.00   -40      0.05 1.20805e-07  18.087  1052.12
+mos_point sg13_hv_pmos  ss      1.00   -40      0.10 2.66112e-07  13.776   932.68
+mos_point sg13_hv_pmos  ss      1.00   -40      0.15 4.90275e-07  10.855   821.24
+mos_point sg13_hv_pmos  ss      1.00   -40      0.20 7.99386e-07   8.846   721.85
+mos_point sg13_hv_pmos  ss      1.00   -40      0.25 1.19771e-06   7.403   634.07
+mos_point sg13_hv_pmos  ss      1.00   -40      0.30 1.68629e-06   6.332   556.19
+mos_point sg13_hv_pmos  ss      1.00   -40      0.40 2.93409e-06   4.862   423.22
+mos_point sg13_hv_pmos  ss      1.00    27      0.05 1.34151e-07  14.718   968.71
+mos_point sg13_hv_pmos  ss      1.00    27      0.10 2.59934e-07  11.868   869.71
+mos_point sg13_hv_pmos  ss      1.00    27      0.15 4.44527e-07   9.738   774.64
+mos_point sg13_hv_pmos  ss      1.00    27      0.20 6.93826e-07   8.149   687.28
+mos_point sg13_hv_pmos  ss      1.00    27      0.25 1.01063e-06   6.950   608.13
+mos_point sg13_hv_pmos  ss      1.00    27      0.30 1.39661e-06   6.027   536.45
+mos_point sg13_hv_pmos  ss      1.00    27      0.40 2.37807e-06   4.713   411.43
+mos_point sg13_hv_pmos  ss      1.00   125      0.05 1.52997e-07  11.292   854.42
+mos_point sg13_hv_pmos  ss      1.00   125      0.10 2.57615e-07   9.636   777.91
+mos_point sg13_hv_pmos  ss      1.00   125      0.15 4.02453e-07   8.259   702.31
+mos_point sg13_hv_pmos  ss      1.00   125      0.20 5.90967e-07   7.150   630.42
+mos_point sg13_hv_pmos  ss      1.00   125      0.25 8.25600e-07   6.257   563.19
+mos_point sg13_hv_pmos  ss      1.00   125      0.30 1.10792e-06   5.533   500.66
+mos_point sg13_hv_pmos  ss      1.00   125      0.40 1.81880e-06   4.448   388.45
+mos_point sg13_hv_pmos  ss      2.00   -40      0.05 1.19397e-07  18.025  2724.48
+mos_point sg13_hv_pmos  ss      2.00   -40      0.10 2.62241e-07  13.721  2211.11
+mos_point sg13_hv_pmos  ss      2.00   -40      0.15 4.81487e-07  10.816  1807.43
+mos_point sg13_hv_pmos  ss      2.00   -40      0.20 7.83977e-07   8.804  1497.61
+mos_point sg13_hv_pmos  ss      2.00   -40      0.25 1.17237e-06   7.368  1257.83
+mos_point sg13_hv_pmos  ss      2.00   -40      0.30 1.64795e-06   6.302  1068.92
+mos_point sg13_hv_pmos  ss      2.00   -40      0.40 2.86068e-06   4.844   792.55
+mos_point sg13_hv_pmos  ss      2.00    27      0.05 1.28899e-07  14.674  2357.06
+mos_point sg13_hv_pmos  ss      2.00    27      0.10 2.49249e-07  11.830  1977.11
+mos_point sg13_hv_pmos  ss      2.00    27      0.15 4.25526e-07   9.707  1659.79
+mos_point sg13_hv_pmos  ss      2.00    27      0.20 6.63218e-07   8.123  1403.42
+mos_point sg13_hv_pmos  ss      2.00    27      0.25 9.64926e-07   6.930  1197.05
+mos_point sg13_hv_pmos  ss      2.00    27      0.30 1.33224e-06   6.011  1029.51
+mos_point sg13_hv_pmos  ss      2.00    27      0.40 2.26601e-06   4.707   776.54
+mos_point sg13_hv_pmos  ss      2.00   125      0.05 1.43502e-07  11.258  1919.04
+mos_point sg13_hv_pmos  ss      2.00   125      0.10 2.41260e-07   9.608  1670.06
+mos_point sg13_hv_pmos  ss      2.00   125      0.15 3.76449e-07   8.238  1447.85
+mos_point sg13_hv_pmos  ss      2.00   125      0.20 5.52273e-07   7.134  1256.91
+mos_point sg13_hv_pmos  ss      2.00   125      0.25 7.71021e-07   6.246  1095.08
+mos_point sg13_hv_pmos  ss      2.00   125      0.30 1.03421e-06   5.526   958.06
+mos_point sg13_hv_pmos  ss      2.00   125      0.40 1.69730e-06   4.449   741.12
+mos_point sg13_hv_pmos  ss      4.00   -40      0.05 1.15490e-07  18.031  4982.29
+mos_point sg13_hv_pmos  ss      4.00   -40      0.10 2.53726e-07  13.725  3828.27
+mos_point sg13_hv_pmos  ss      4.00   -40      0.15 4.65950e-07  10.820  3003.92
+mos_point sg13_hv_pmos  ss      4.00   -40      0.20 7.58856e-07   8.809  2415.13
+mos_point sg13_hv_pmos  ss      4.00   -40      0.25 1.13513e-06   7.374  1983.47
+mos_point sg13_hv_pmos  ss      4.00   -40      0.30 1.59616e-06   6.310  1657.43
+mos_point sg13_hv_pmos  ss      4.00   -40      0.40 2.77326e-06   4.854  1203.04
+mos_point sg13_hv_pmos  ss      4.00    27      0.05 1.23985e-07  14.680  4141.88
+mos_point sg13_hv_pmos  ss      4.00    27      0.10 2.39811e-07  11.835  3340.96
+mos_point sg13_hv_pmos  ss      4.00    27      0.15 4.09517e-07   9.712  2718.00
+mos_point sg13_hv_pmos  ss      4.00    27      0.20 6.38448e-07   8.129  2242.62
+mos_point sg13_hv_pmos  ss      4.00    27      0.25 9.29196e-07   6.937  1876.96
+mos_point sg13_hv_pmos  ss      4.00    27      0.30 1.28340e-06   6.019  1590.95
+mos_point sg13_hv_pmos  ss      4.00    27      0.40 2.18496e-06   4.717  1178.26
+mos_point sg13_hv_pmos  ss      4.00   125      0.05 1.37476e-07  11.261  3187.41
+mos_point sg13_hv_pmos  ss      4.00   125      0.10 2.31168e-07   9.612  2718.52
+mos_point sg13_hv_pmos  ss      4.00   125      0.15 3.60772e-07   8.242  2312.67
+mos_point sg13_hv_pmos  ss      4.00   125      0.20 5.29399e-07   7.139  1975.27
+mos_point sg13_hv_pmos  ss      4.00   125      0.25 7.39297e-07   6.252  1698.01
+mos_point sg13_hv_pmos  ss      4.00   125      0.30 9.91984e-07   5.533  1469.86
+mos_point sg13_hv_pmos  ss      4.00   125      0.40 1.62931e-06   4.458  1122.57
+mos_point sg13_hv_pmos  ss      8.00   -40      0.05 1.12808e-07  18.043  7641.07
+mos_point sg13_hv_pmos  ss      8.00   -40      0.10 2.47962e-07  13.734  5745.24
+mos_point sg13_hv_pmos  ss      8.00   -40      0.15 4.55566e-07  10.829  4440.39
+mos_point sg13_hv_pmos  ss      8.00   -40      0.20 7.42267e-07   8.818  3532.40
+mos_point sg13_hv_pmos  ss      8.00   -40      0.25 1.11080e-06   7.383  2879.00
+mos_point sg13_hv_pmos  ss      8.00   -40      0.30 1.56266e-06   6.319  2392.19
+mos_point sg13_hv_pmos  ss      8.00   -40      0.40 2.71761e-06   4.864  1723.25
+mos_point sg13_hv_pmos  ss      8.00    27      0.05 1.20931e-07  14.693  6252.01
+mos_point sg13_hv_pmos  ss      8.00    27      0.10 2.34042e-07  11.846  4968.73
+mos_point sg13_hv_pmos  ss      8.00    27      0.15 3.99865e-07   9.722  3996.59
+mos_point sg13_hv_pmos  ss      8.00    27      0.20 6.23689e-07   8.138  3269.55
+mos_point sg13_hv_pmos  ss      8.00    27      0.25 9.08121e-07   6.946  2718.82
+mos_point sg13_hv_pmos  ss      8.00    27      0.30 1.25484e-06   6.028  2293.12
+mos_point sg13_hv_pmos  ss      8.00    27      0.40 2.13823e-06   4.726  1686.66
+mos_point sg13_hv_pmos  ss      8.00   125      0.05 1.34387e-07  11.262  4576.22
+mos_point sg13_hv_pmos  ss      8.00   125      0.10 2.25989e-07   9.614  3919.43
+mos_point sg13_hv_pmos  ss      8.00   125      0.15 3.52724e-07   8.245  3332.70
+mos_point sg13_hv_pmos  ss      8.00   125      0.20 5.17658e-07   7.142  2840.55
+mos_point sg13_hv_pmos  ss      8.00   125      0.25 7.23024e-07   6.256  2435.80
+mos_point sg13_hv_pmos  ss      8.00   125      0.30 9.70347e-07   5.538  2103.49
+mos_point sg13_hv_pmos  ss      8.00   125      0.40 1.59455e-06   4.463  1600.25
+mos_point sg13_hv_pmos  ss     16.00   -40      0.05 1.11226e-07  18.053 10973.30
+mos_point sg13_hv_pmos  ss     16.00   -40      0.10 2.44600e-07  13.743  8193.21
+mos_point sg13_hv_pmos  ss     16.00   -40      0.15 4.49564e-07  10.836  6302.32
+mos_point sg13_hv_pmos  ss     16.00   -40      0.20 7.32741e-07   8.825  4997.28
+mos_point sg13_hv_pmos  ss     16.00   -40      0.25 1.09691e-06   7.389  4063.54
+mos_point sg13_hv_pmos  ss     16.00   -40      0.30 1.54360e-06   6.326  3370.77
+mos_point sg13_hv_pmos  ss     16.00   -40      0.40 2.68615e-06   4.870  2422.79
+mos_point sg13_hv_pmos  ss     16.00    27      0.05 1.19304e-07  14.700  8929.75
+mos_point sg13_hv_pmos  ss     16.00    27      0.10 2.30963e-07  11.852  7063.50
+mos_point sg13_hv_pmos  ss     16.00    27      0.15 3.94712e-07   9.727  5661.51
+mos_point sg13_hv_pmos  ss     16.00    27      0.20 6.15807e-07   8.143  4619.57
+mos_point sg13_hv_pmos  ss     16.00    27      0.25 8.96866e-07   6.951  3834.00
+mos_point sg13_hv_pmos  ss     16.00    27      0.30 1.23960e-06   6.033  3228.93
+mos_point sg13_hv_pmos  ss     16.00    27      0.40 2.11331e-06   4.731  2370.18
+mos_point sg13_hv_pmos  ss     16.00   125      0.05 1.33192e-07  11.252  5964.80
+mos_point sg13_hv_pmos  ss     16.00   125      0.10 2.23883e-07   9.606  5267.80
+mos_point sg13_hv_pmos  ss     16.00   125      0.15 3.49324e-07   8.239  4552.37
+mos_point sg13_hv_pmos  ss     16.00   125      0.20 5.12556e-07   7.138  3914.90
+mos_point sg13_hv_pmos  ss     16.00   125      0.25 7.15797e-07   6.253  3374.38
+mos_point sg13_hv_pmos  ss     16.00   125      0.30 9.60575e-07   5.537  2923.03
+mos_point sg13_hv_pmos  ss     16.00   125      0.40 1.57847e-06   4.464  2230.76
+mos_point sg13_hv_pmos  ss     32.00   -40      0.05 1.10367e-07  18.059 15411.43
+mos_point sg13_hv_pmos  ss     32.00   -40      0.10 2.42773e-07  13.747 11484.43
+mos_point sg13_hv_pmos  ss     32.00   -40      0.15 4.46300e-07  10.840  8822.40
+mos_point sg13_hv_pmos  ss     32.00   -40      0.20 7.27560e-07   8.829  6989.35
+mos_point sg13_hv_pmos  ss     32.00   -40      0.25 1.08935e-06   7.393  5679.93
+mos_point sg13_hv_pmos  ss     32.00   -40      0.30 1.53324e-06   6.329  4709.53
+mos_point sg13_hv_pmos  ss     32.00   -40      0.40 2.66904e-06   4.874  3383.19
+mos_point sg13_hv_pmos  ss     32.00    27      0.05 1.18440e-07  14.703 12520.81
+mos_point sg13_hv_pmos  ss     32.00    27      0.10 2.29328e-07  11.855  9891.17
+mos_point sg13_hv_pmos  ss     32.00    27      0.15 3.91972e-07   9.730  7920.28
+mos_point sg13_hv_pmos  ss     32.00    27      0.20 6.11616e-07   8.146  6458.11
+mos_point sg13_hv_pmos  ss     32.00    27      0.25 8.90880e-07   6.953  5357.14
+mos_point sg13_hv_pmos  ss     32.00    27      0.30 1.23149e-06   6.036  4509.98
+mos_point sg13_hv_pmos  ss     32.00    27      0.40 2.10006e-06   4.734  3308.84
+mos_point sg13_hv_pmos  ss     32.00   125      0.05 1.33408e-07  11.225  6805.24
+mos_point sg13_hv_pmos  ss     32.00   125      0.10 2.23974e-07   9.584  6459.29
+mos_point sg13_hv_pmos  ss     32.00   125      0.15 3.49133e-07   8.222  5828.99
+mos_point sg13_hv_pmos  ss     32.00   125      0.20 5.11895e-07   7.125  5146.92
+mos_point sg13_hv_pmos  ss     32.00   125      0.25 7.14469e-07   6.243  4510.82
+mos_point sg13_hv_pmos  ss     32.00   125      0.30 9.58372e-07   5.529  3950.29
+mos_point sg13_hv_pmos  ss     32.00   125      0.40 1.57391e-06   4.460  3052.86
+mos_point sg13_hv_pmos  ff      1.00   -40      0.05 1.30618e-07  18.333  1058.14
+mos_point sg13_hv_pmos  ff      1.00   -40      0.10 2.90347e-07  13.905   936.85
+mos_point sg13_hv_pmos  ff      1.00   -40      0.15 5.37555e-07  10.928   823.88
+mos_point sg13_hv_pmos  ff      1.00   -40      0.20 8.78988e-07   8.891   723.26
+mos_point sg13_hv_pmos  ff      1.00   -40      0.25 1.31939e-06   7.433   634.48
+mos_point sg13_hv_pmos  ff      1.00   -40      0.30 1.85996e-06   6.353   555.76
+mos_point sg13_hv_pmos  ff      1.00   -40      0.40 3.24197e-06   4.877   421.53
+mos_point sg13_hv_pmos  ff      1.00    27      0.05 1.44606e-07  14.932   975.21
+mos_point sg13_hv_pmos  ff      1.00    27      0.10 2.82552e-07  11.997   874.46
+mos_point sg13_hv_pmos  ff      1.00    27      0.15 4.85680e-07   9.819   777.84
+mos_point sg13_hv_pmos  ff      1.00    27      0.20 7.60519e-07   8.201   689.16
+mos_point sg13_hv_pmos  ff      1.00    27      0.25 1.11018e-06   6.986   608.91
+mos_point sg13_hv_pmos  ff      1.00    27      0.30 1.53651e-06   6.053   536.28
+mos_point sg13_hv_pmos  ff      1.00    27      0.40 2.62172e-06   4.730   409.76
+mos_point sg13_hv_pmos  ff      1.00   125      0.05 1.64328e-07  11.463   861.09
+mos_point sg13_hv_pmos  ff      1.00   125      0.10 2.78687e-07   9.755   783.10
+mos_point sg13_hv_pmos  ff      1.00   125      0.15 4.37553e-07   8.342   706.07
+mos_point sg13_hv_pmos  ff      1.00   125      0.20 6.44766e-07   7.208   632.88
+mos_point sg13_hv_pmos  ff      1.00   125      0.25 9.03030e-07   6.300   564.50
+mos_point sg13_hv_pmos  ff      1.00   125      0.30 1.21409e-06   5.566   500.94
+mos_point sg13_hv_pmos  ff      1.00   125      0.40 1.99826e-06   4.469   387.04
+mos_point sg13_hv_pmos  ff      2.00   -40      0.05 1.28873e-07  18.276  2750.66
+mos_point sg13_hv_pmos  ff      2.00   -40      0.10 2.85665e-07  13.851  2225.92
+mos_point sg13_hv_pmos  ff      2.00   -40      0.15 5.27033e-07  10.886  1815.14
+mos_point sg13_hv_pmos  ff      2.00   -40      0.20 8.60453e-07   8.845  1500.99
+mos_point sg13_hv_pmos  ff      2.00   -40      0.25 1.28876e-06   7.392  1258.52
+mos_point sg13_hv_pmos  ff      2.00   -40      0.30 1.81329e-06   6.317  1067.86
+mos_point sg13_hv_pmos  ff      2.00   -40      0.40 3.15081e-06   4.850   789.41
+mos_point sg13_hv_pmos  ff      2.00    27      0.05 1.38814e-07  14.890  2382.30
+mos_point sg13_hv_pmos  ff      2.00    27      0.10 2.70689e-07  11.959  1992.91
+mos_point sg13_hv_pmos  ff      2.00    27      0.15 4.64453e-07   9.785  1669.03
+mos_point sg13_hv_pmos  ff      2.00    27      0.20 7.26127e-07   8.171  1408.32
+mos_point sg13_hv_pmos  ff      2.00    27      0.25 1.05852e-06   6.961  1199.06
+mos_point sg13_hv_pmos  ff      2.00    27      0.30 1.46333e-06   6.032  1029.55
+mos_point sg13_hv_pmos  ff      2.00    27      0.40 2.49259e-06   4.717   774.11
+mos_point sg13_hv_pmos  ff      2.00   125      0.05 1.53980e-07  11.432  1941.47
+mos_point sg13_hv_pmos  ff      2.00   125      0.10 2.60766e-07   9.729  1685.97
+mos_point sg13_hv_pmos  ff      2.00   125      0.15 4.08930e-07   8.321  1458.53
+mos_point sg13_hv_pmos  ff      2.00   125      0.20 6.01999e-07   7.191  1263.68
+mos_point sg13_hv_pmos  ff      2.00   125      0.25 8.42478e-07   6.286  1098.97
+mos_point sg13_hv_pmos  ff      2.00   125      0.30 1.13201e-06   5.556   959.82
+mos_point sg13_hv_pmos  ff      2.00   125      0.40 1.86189e-06   4.465   739.96
+mos_point sg13_hv_pmos  ff      4.00   -40      0.05 1.24724e-07  18.278  5041.73
+mos_point sg13_hv_pmos  ff      4.00   -40      0.10 2.76482e-07  13.851  3857.79
+mos_point sg13_hv_pmos  ff      4.00   -40      0.15 5.10110e-07  10.887  3017.50
+mos_point sg13_hv_pmos  ff      4.00   -40      0.20 8.32888e-07   8.847  2420.13
+mos_point sg13_hv_pmos  ff      4.00   -40      0.25 1.24764e-06   7.395  1983.60
+mos_point sg13_hv_pmos  ff      4.00   -40      0.30 1.75576e-06   6.322  1654.66
+mos_point sg13_hv_pmos  ff      4.00   -40      0.40 3.05241e-06   4.856  1197.31
+mos_point sg13_hv_pmos  ff      4.00    27      0.05 1.33421e-07  14.898  4196.83
+mos_point sg13_hv_pmos  ff      4.00    27      0.10 2.60272e-07  11.965  3372.71
+mos_point sg13_hv_pmos  ff      4.00    27      0.15 4.46722e-07   9.791  2735.32
+mos_point sg13_hv_pmos  ff      4.00    27      0.20 6.98618e-07   8.177  2251.19
+mos_point sg13_hv_pmos  ff      4.00    27      0.25 1.01874e-06   6.967  1880.14
+mos_point sg13_hv_pmos  ff      4.00    27      0.30 1.40880e-06   6.039  1590.71
+mos_point sg13_hv_pmos  ff      4.00    27      0.40 2.40148e-06   4.725  1174.26
+mos_point sg13_hv_pmos  ff      4.00   125      0.05 1.47474e-07  11.436  3228.87
+mos_point sg13_hv_pmos  ff      4.00   125      0.10 2.49796e-07   9.733  2747.14
+mos_point sg13_hv_pmos  ff      4.00   125      0.15 3.91806e-07   8.325  2331.19
+mos_point sg13_hv_pmos  ff      4.00   125      0.20 5.76921e-07   7.196  1986.54
+mos_point sg13_hv_pmos  ff      4.00   125      0.25 8.07587e-07   6.291  1704.21
+mos_point sg13_hv_pmos  ff      4.00   125      0.30 1.08543e-06   5.561  1472.50
+mos_point sg13_hv_pmos  ff      4.00   125      0.40 1.78644e-06   4.472  1120.87
+mos_point sg13_hv_pmos  ff      8.00   -40      0.05 1.21845e-07  18.288  7739.90
+mos_point sg13_hv_pmos  ff      8.00   -40      0.10 2.70227e-07  13.860  5792.00
+mos_point sg13_hv_pmos  ff      8.00   -40      0.15 4.98770e-07  10.895  4461.02
+mos_point sg13_hv_pmos  ff      8.00   -40      0.20 8.14692e-07   8.855  3539.53
+mos_point sg13_hv_pmos  ff      8.00   -40      0.25 1.22086e-06   7.403  2878.69
+mos_point sg13_hv_pmos  ff      8.00   -40      0.30 1.71876e-06   6.330  2387.53
+mos_point sg13_hv_pmos  ff      8.00   -40      0.40 2.99047e-06   4.864  1714.26
+mos_point sg13_hv_pmos  ff      8.00    27      0.05 1.30260e-07  14.907  6339.09
+mos_point sg13_hv_pmos  ff      8.00    27      0.10 2.54203e-07  11.973  5016.96
+mos_point sg13_hv_pmos  ff      8.00    27      0.15 4.36454e-07   9.797  4021.84
+mos_point sg13_hv_pmos  ff      8.00    27      0.20 6.82789e-07   8.184  3281.39
+mos_point sg13_hv_pmos  ff      8.00    27      0.25 9.95991e-07   6.974  2722.60
+mos_point sg13_hv_pmos  ff      8.00    27      0.30 1.37782e-06   6.046  2291.89
+mos_point sg13_hv_pmos  ff      8.00    27      0.40 2.35030e-06   4.732  1680.07
+mos_point sg13_hv_pmos  ff      8.00   125      0.05 1.44169e-07  11.437  4628.53
+mos_point sg13_hv_pmos  ff      8.00   125      0.10 2.44210e-07   9.734  3957.71
+mos_point sg13_hv_pmos  ff      8.00   125      0.15 3.83075e-07   8.327  3357.89
+mos_point sg13_hv_pmos  ff      8.00   125      0.20 5.64130e-07   7.198  2855.82
+mos_point sg13_hv_pmos  ff      8.00   125      0.25 7.89797e-07   6.295  2443.97
+mos_point sg13_hv_pmos  ff      8.00   125      0.30 1.06171e-06   5.565  2106.64
+mos_point sg13_hv_pmos  ff      8.00   125      0.40 1.74810e-06   4.477  1597.29
+mos_point sg13_hv_pmos  ff     16.00   -40      0.05 1.20122e-07  18.300 11120.11
+mos_point sg13_hv_pmos  ff     16.00   -40      0.10 2.66539e-07  13.869  8261.80
+mos_point sg13_hv_pmos  ff     16.00   -40      0.15 4.92163e-07  10.903  6332.35
+mos_point sg13_hv_pmos  ff     16.00   -40      0.20 8.04185e-07   8.861  5007.60
+mos_point sg13_hv_pmos  ff     16.00   -40      0.25 1.20551e-06   7.409  4063.07
+mos_point sg13_hv_pmos  ff     16.00   -40      0.30 1.69766e-06   6.336  3364.01
+mos_point sg13_hv_pmos  ff     16.00   -40      0.40 2.95547e-06   4.870  2409.77
+mos_point sg13_hv_pmos  ff     16.00    27      0.05 1.28490e-07  14.914  9057.58
+mos_point sg13_hv_pmos  ff     16.00    27      0.10 2.50834e-07  11.979  7133.73
+mos_point sg13_hv_pmos  ff     16.00    27      0.15 4.30793e-07   9.803  5698.06
+mos_point sg13_hv_pmos  ff     16.00    27      0.20 6.74110e-07   8.189  4636.62
+mos_point sg13_hv_pmos  ff     16.00    27      0.25 9.83578e-07   6.979  3839.41
+mos_point sg13_hv_pmos  ff     16.00    27      0.30 1.36097e-06   6.050  3227.12
+mos_point sg13_hv_pmos  ff     16.00    27      0.40 2.32265e-06   4.736  2360.65
+mos_point sg13_hv_pmos  ff     16.00   125      0.05 1.42968e-07  11.425  5999.55
+mos_point sg13_hv_pmos  ff     16.00   125      0.10 2.42047e-07   9.725  5302.47
+mos_point sg13_hv_pmos  ff     16.00   125      0.15 3.79529e-07   8.320  4577.87
+mos_point sg13_hv_pmos  ff     16.00   125      0.20 5.58748e-07   7.194  3930.84
+mos_point sg13_hv_pmos  ff     16.00   125      0.25 7.82111e-07   6.292  3382.53
+mos_point sg13_hv_pmos  ff     16.00   125      0.30 1.05125e-06   5.563  2925.30
+mos_point sg13_hv_pmos  ff     16.00   125      0.40 1.73071e-06   4.477  2225.48
+mos_point sg13_hv_pmos  ff     32.00   -40      0.05 1.19186e-07  18.306 15620.96
+mos_point sg13_hv_pmos  ff     32.00   -40      0.10 2.64535e-07  13.874 11582.12
+mos_point sg13_hv_pmos  ff     32.00   -40      0.15 4.88571e-07  10.907  8865.19
+mos_point sg13_hv_pmos  ff     32.00   -40      0.20 7.98472e-07   8.865  7004.15
+mos_point sg13_hv_pmos  ff     32.00   -40      0.25 1.19716e-06   7.413  5679.42
+mos_point sg13_hv_pmos  ff     32.00   -40      0.30 1.68620e-06   6.339  4700.11
+mos_point sg13_hv_pmos  ff     32.00   -40      0.40 2.93646e-06   4.873  3364.84
+mos_point sg13_hv_pmos  ff     32.00    27      0.05 1.27543e-07  14.918 12702.55
+mos_point sg13_hv_pmos  ff     32.00    27      0.10 2.49031e-07  11.982  9990.96
+mos_point sg13_hv_pmos  ff     32.00    27      0.15 4.27767e-07   9.806  7972.25
+mos_point sg13_hv_pmos  ff     32.00    27      0.20 6.69475e-07   8.192  6482.43
+mos_point sg13_hv_pmos  ff     32.00    27      0.25 9.76952e-07   6.982  5364.96
+mos_point sg13_hv_pmos  ff     32.00    27      0.30 1.35199e-06   6.053  4507.56
+mos_point sg13_hv_pmos  ff     32.00    27      0.40 2.30792e-06   4.739  3295.48
+mos_point sg13_hv_pmos  ff     32.00   125      0.05 1.43357e-07  11.393  6766.52
+mos_point sg13_hv_pmos  ff     32.00   125      0.10 2.42366e-07   9.700  6454.27
+mos_point sg13_hv_pmos  ff     32.00   125      0.15 3.79608e-07   8.301  5833.67
+mos_point sg13_hv_pmos  ff     32.00   125      0.20 5.58385e-07   7.179  5151.09
+mos_point sg13_hv_pmos  ff     32.00   125      0.25 7.81085e-07   6.280  4511.26
+mos_point sg13_hv_pmos  ff     32.00   125      0.30 1.04933e-06   5.554  3946.55
+mos_point sg13_hv_pmos  ff     32.00   125      0.40 1.72632e-06   4.471  3042.37
+
+mos_point sg13_hv_nmos  tt      1.00   -40      0.05 2.93761e-07  20.148   122.88
+mos_point sg13_hv_nmos  tt      1.00   -40      0.10 6.99087e-07  14.954   112.89
+mos_point sg13_hv_nmos  tt      1.00   -40      0.15 1.35372e-06  11.719   106.96
+mos_point sg13_hv_nmos  tt      1.00   -40      0.20 2.29629e-06   9.588   102.80
+mos_point sg13_hv_nmos  tt      1.00   -40      0.25 3.56416e-06   8.081    99.44
+mos_point sg13_hv_nmos  tt      1.00   -40      0.30 5.18491e-06   6.965    96.45
+mos_point sg13_hv_nmos  tt      1.00   -40      0.40 9.57652e-06   5.424    90.74
+mos_point sg13_hv_nmos  tt      1.00    27      0.05 3.47049e-07  16.633   125.54
+mos_point sg13_hv_nmos  tt      1.00    27      0.10 7.25749e-07  13.082   115.79
+mos_point sg13_hv_nmos  tt      1.00    27      0.15 1.30578e-06  10.604   109.08
+mos_point sg13_hv_nmos  tt      1.00    27      0.20 2.11741e-06   8.831   103.95
+mos_point sg13_hv_nmos  tt      1.00    27      0.25 3.18198e-06   7.526    99.56
+mos_point sg13_hv_nmos  tt      1.00    27      0.30 4.51708e-06   6.532    95.42
+mos_point sg13_hv_nmos  tt      1.00    27      0.40 8.04873e-06   5.123    86.88
+mos_point sg13_hv_nmos  tt      1.00   125      0.05 3.98270e-07  12.882   126.91
+mos_point sg13_hv_nmos  tt      1.00   125      0.10 7.17088e-07  10.764   117.97
+mos_point sg13_hv_nmos  tt      1.00   125      0.15 1.17561e-06   9.086   110.89
+mos_point sg13_hv_nmos  tt      1.00   125      0.20 1.78977e-06   7.783   104.93
+mos_point sg13_hv_nmos  tt      1.00   125      0.25 2.57203e-06   6.763    99.52
+mos_point sg13_hv_nmos  tt      1.00   125      0.30 3.53175e-06   5.951    94.27
+mos_point sg13_hv_nmos  tt      1.00   125      0.40 6.00815e-06   4.753    83.23
+mos_point sg13_hv_nmos  tt      2.00   -40      0.05 2.55045e-07  20.010   245.89
+mos_point sg13_hv_nmos  tt      2.00   -40      0.10 6.04958e-07  14.938   216.52
+mos_point sg13_hv_nmos  tt      2.00   -40      0.15 1.17186e-06  11.743   200.87
+mos_point sg13_hv_nmos  tt      2.00   -40      0.20 1.99099e-06   9.627   190.94
+mos_point sg13_hv_nmos  tt      2.00   -40      0.25 3.09707e-06   8.129   183.49
+mos_point sg13_hv_nmos  tt      2.00   -40      0.30 4.51703e-06   7.020   177.18
+mos_point sg13_hv_nmos  tt      2.00   -40      0.40 8.39448e-06   5.493   166.11
+mos_point sg13_hv_nmos  tt      2.00    27      0.05 3.07082e-07  16.493   255.79
+mos_point sg13_hv_nmos  tt      2.00    27      0.10 6.39436e-07  13.039   226.40
+mos_point sg13_hv_nmos  tt      2.00    27      0.15 1.15055e-06  10.598   208.39
+mos_point sg13_hv_nmos  tt      2.00    27      0.20 1.86560e-06   8.858   196.09
+mos_point sg13_hv_nmos  tt      2.00    27      0.25 2.80845e-06   7.567   186.65
+mos_point sg13_hv_nmos  tt      2.00    27      0.30 3.99611e-06   6.583   178.63
+mos_point sg13_hv_nmos  tt      2.00    27      0.40 7.16267e-06   5.190   164.20
+mos_point sg13_hv_nmos  tt      2.00   125      0.05 3.60012e-07  12.755   263.21
+mos_point sg13_hv_nmos  tt      2.00   125      0.10 6.45798e-07  10.692   236.01
+mos_point sg13_hv_nmos  tt      2.00   125      0.15 1.05561e-06   9.063   216.86
+mos_point sg13_hv_nmos  tt      2.00   125      0.20 1.60635e-06   7.785   202.59
+mos_point sg13_hv_nmos  tt      2.00   125      0.25 2.30978e-06   6.782   191.12
+mos_point sg13_hv_nmos  tt      2.00   125      0.30 3.17570e-06   5.983   181.19
+mos_point sg13_hv_nmos  tt      2.00   125      0.40 5.42414e-06   4.801   163.04
+mos_point sg13_hv_nmos  tt      4.00   -40      0.05 2.30917e-07  20.033   491.61
+mos_point sg13_hv_nmos  tt      4.00   -40      0.10 5.49635e-07  15.034   421.17
+mos_point sg13_hv_nmos  tt      4.00   -40      0.15 1.07000e-06  11.841   385.11
+mos_point sg13_hv_nmos  tt      4.00   -40      0.20 1.82634e-06   9.713   362.81
+mos_point sg13_hv_nmos  tt      4.00   -40      0.25 2.85222e-06   8.202   346.50
+mos_point sg13_hv_nmos  tt      4.00   -40      0.30 4.17426e-06   7.085   332.97
+mos_point sg13_hv_nmos  tt      4.00   -40      0.40 7.80253e-06   5.546   309.35
+mos_point sg13_hv_nmos  tt      4.00    27      0.05 2.82992e-07  16.467   515.69
+mos_point sg13_hv_nmos  tt      4.00    27      0.10 5.89579e-07  13.076   443.96
+mos_point sg13_hv_nmos  tt      4.00    27      0.15 1.06339e-06  10.654   402.12
+mos_point sg13_hv_nmos  tt      4.00    27      0.20 1.72922e-06   8.916   374.58
+mos_point sg13_hv_nmos  tt      4.00    27      0.25 2.61061e-06   7.623   354.19
+mos_point sg13_hv_nmos  tt      4.00    27      0.30 3.72467e-06   6.636   337.52
+mos_point sg13_hv_nmos  tt      4.00    27      0.40 6.70920e-06   5.236   309.05
+mos_point sg13_hv_nmos  tt      4.00   125      0.05 3.37448e-07  12.713   534.81
+mos_point sg13_hv_nmos  tt      4.00   125      0.10 6.04707e-07  10.689   467.36
+mos_point sg13_hv_nmos  tt      4.00   125      0.15 9.89537e-07   9.075   422.36
+mos_point sg13_hv_nmos  tt      4.00   125      0.20 1.50658e-06   7.813   390.32
+mos_point sg13_hv_nmos  tt      4.00   125      0.25 2.16961e-06   6.814   365.75
+mos_point sg13_hv_nmos  tt      4.00   125      0.30 2.98790e-06   6.016   345.53
+mos_point sg13_hv_nmos  tt      4.00   125      0.40 5.12074e-06   4.835   311.27
+mos_point sg13_hv_nmos  tt      8.00   -40      0.05 2.17032e-07  20.086   977.85
+mos_point sg13_hv_nmos  tt      8.00   -40      0.10 5.18611e-07  15.124   820.82
+mos_point sg13_hv_nmos  tt      8.00   -40      0.15 1.01407e-06  11.924   742.19
+mos_point sg13_hv_nmos  tt      8.00   -40      0.20 1.73871e-06   9.775   694.08
+mos_point sg13_hv_nmos  tt      8.00   -40      0.25 2.72195e-06   8.260   659.28
+mos_point sg13_hv_nmos  tt      8.00   -40      0.30 3.99400e-06   7.132   630.80
+mos_point sg13_hv_nmos  tt      8.00   -40      0.40 7.49636e-06   5.581   581.83
+mos_point sg13_hv_nmos  tt      8.00    27      0.05 2.69328e-07  16.474  1030.20
+mos_point sg13_hv_nmos  tt      8.00    27      0.10 5.61874e-07  13.117   868.79
+mos_point sg13_hv_nmos  tt      8.00    27      0.15 1.01577e-06  10.702   777.43
+mos_point sg13_hv_nmos  tt      8.00    27      0.20 1.65575e-06   8.963   718.41
+mos_point sg13_hv_nmos  tt      8.00    27      0.25 2.50526e-06   7.665   675.39
+mos_point sg13_hv_nmos  tt      8.00    27      0.30 3.58149e-06   6.673   640.78
+mos_point sg13_hv_nmos  tt      8.00    27      0.40 6.47319e-06   5.267   583.30
+mos_point sg13_hv_nmos  tt      8.00   125      0.05 3.25269e-07  12.696  1072.24
+mos_point sg13_hv_nmos  tt      8.00   125      0.10 5.82749e-07  10.695   919.00
+mos_point sg13_hv_nmos  tt      8.00   125      0.15 9.54186e-07   9.092   820.16
+mos_point sg13_hv_nmos  tt      8.00   125      0.20 1.45419e-06   7.835   751.44
+mos_point sg13_hv_nmos  tt      8.00   125      0.25 2.09652e-06   6.837   699.85
+mos_point sg13_hv_nmos  tt      8.00   125      0.30 2.89058e-06   6.039   658.29
+mos_point sg13_hv_nmos  tt      8.00   125      0.40 4.96483e-06   4.856   590.49
+mos_point sg13_hv_nmos  tt     16.00   -40      0.05 2.09515e-07  20.125  1898.53
+mos_point sg13_hv_nmos  tt     16.00   -40      0.10 5.01976e-07  15.183  1567.21
+mos_point sg13_hv_nmos  tt     16.00   -40      0.15 9.84326e-07  11.977  1403.91
+mos_point sg13_hv_nmos  tt     16.00   -40      0.20 1.69178e-06   9.819  1304.60
+mos_point sg13_hv_nmos  tt     16.00   -40      0.25 2.65367e-06   8.295  1233.22
+mos_point sg13_hv_nmos  tt     16.00   -40      0.30 3.90006e-06   7.162  1175.29
+mos_point sg13_hv_nmos  tt     16.00   -40      0.40 7.33824e-06   5.603  1077.02
+mos_point sg13_hv_nmos  tt     16.00    27      0.05 2.61934e-07  16.484  2006.97
+mos_point sg13_hv_nmos  tt     16.00    27      0.10 5.47026e-07  13.145  1664.29
+mos_point sg13_hv_nmos  tt     16.00    27      0.15 9.90453e-07  10.734  1474.65
+mos_point sg13_hv_nmos  tt     16.00    27      0.20 1.61727e-06   8.991  1353.63
+mos_point sg13_hv_nmos  tt     16.00    27      0.25 2.44997e-06   7.691  1266.23
+mos_point sg13_hv_nmos  tt     16.00    27      0.30 3.50674e-06   6.696  1196.57
+mos_point sg13_hv_nmos  tt     16.00    27      0.40 6.35094e-06   5.285  1082.62
+mos_point sg13_hv_nmos  tt     16.00   125      0.05 3.18658e-07  12.691  2094.82
+mos_point sg13_hv_nmos  tt     16.00   125      0.10 5.70949e-07  10.702  1767.19
+mos_point sg13_hv_nmos  tt     16.00   125      0.15 9.35343e-07   9.105  1561.14
+mos_point sg13_hv_nmos  tt     16.00   125      0.20 1.42646e-06   7.850  1420.23
+mos_point sg13_hv_nmos  tt     16.00   125      0.25 2.05806e-06   6.852  1315.77
+mos_point sg13_hv_nmos  tt     16.00   125      0.30 2.83962e-06   6.053  1232.60
+mos_point sg13_hv_nmos  tt     16.00   125      0.40 4.88384e-06   4.868  1099.33
+mos_point sg13_hv_nmos  tt     32.00   -40      0.05 2.05434e-07  20.152  3578.68
+mos_point sg13_hv_nmos  tt     32.00   -40      0.10 4.93019e-07  15.219  2913.29
+mos_point sg13_hv_nmos  tt     32.00   -40      0.15 9.68421e-07  12.009  2588.69
+mos_point sg13_hv_nmos  tt     32.00   -40      0.20 1.66684e-06   9.845  2391.76
+mos_point sg13_hv_nmos  tt     32.00   -40      0.25 2.61757e-06   8.316  2250.55
+mos_point sg13_hv_nmos  tt     32.00   -40      0.30 3.85065e-06   7.179  2136.48
+mos_point sg13_hv_nmos  tt     32.00   -40      0.40 7.25573e-06   5.615  1945.11
+mos_point sg13_hv_nmos  tt     32.00    27      0.05 2.58059e-07  16.489  3793.86
+mos_point sg13_hv_nmos  tt     32.00    27      0.10 5.39255e-07  13.161  3103.44
+mos_point sg13_hv_nmos  tt     32.00    27      0.15 9.77234e-07  10.752  2727.41
+mos_point sg13_hv_nmos  tt     32.00    27      0.20 1.59762e-06   9.004  2489.29
+mos_point sg13_hv_nmos  tt     32.00    27      0.25 2.42126e-06   7.706  2318.22
+mos_point sg13_hv_nmos  tt     32.00    27      0.30 3.46804e-06   6.709  2182.60
+mos_point sg13_hv_nmos  tt     32.00    27      0.40 6.28795e-06   5.295  1962.72
+mos_point sg13_hv_nmos  tt     32.00   125      0.05 3.15114e-07  12.690  3970.17
+mos_point sg13_hv_nmos  tt     32.00   125      0.10 5.64660e-07  10.707  3306.87
+mos_point sg13_hv_nmos  tt     32.00   125      0.15 9.25351e-07   9.113  2897.35
+mos_point sg13_hv_nmos  tt     32.00   125      0.20 1.41182e-06   7.859  2620.46
+mos_point sg13_hv_nmos  tt     32.00   125      0.25 2.03785e-06   6.861  2416.83
+mos_point sg13_hv_nmos  tt     32.00   125      0.30 2.81293e-06   6.062  2255.77
+mos_point sg13_hv_nmos  tt     32.00   125      0.40 4.84168e-06   4.875  1999.77
+mos_point sg13_hv_nmos  ss      1.00   -40      0.05 2.81262e-07  20.052   122.88
+mos_point sg13_hv_nmos  ss      1.00   -40      0.10 6.66764e-07  14.891   112.88
+mos_point sg13_hv_nmos  ss      1.00   -40      0.15 1.28761e-06  11.672   106.90
+mos_point sg13_hv_nmos  ss      1.00   -40      0.20 2.17949e-06   9.549   102.72
+mos_point sg13_hv_nmos  ss      1.00   -40      0.25 3.37683e-06   8.048    99.32
+mos_point sg13_hv_nmos  ss      1.00   -40      0.30 4.90490e-06   6.937    96.27
+mos_point sg13_hv_nmos  ss      1.00   -40      0.40 9.03649e-06   5.402    90.46
+mos_point sg13_hv_nmos  ss      1.00    27      0.05 3.32292e-07  16.556   125.55
+mos_point sg13_hv_nmos  ss      1.00    27      0.10 6.92680e-07  13.029   115.79
+mos_point sg13_hv_nmos  ss      1.00    27      0.15 1.24343e-06  10.564   109.06
+mos_point sg13_hv_nmos  ss      1.00    27      0.20 2.01270e-06   8.798   103.91
+mos_point sg13_hv_nmos  ss      1.00    27      0.25 3.02017e-06   7.499    99.49
+mos_point sg13_hv_nmos  ss      1.00    27      0.30 4.28201e-06   6.508    95.34
+mos_point sg13_hv_nmos  ss      1.00    27      0.40 7.61408e-06   5.104    86.77
+mos_point sg13_hv_nmos  ss      1.00   125      0.05 3.81245e-07  12.830   126.93
+mos_point sg13_hv_nmos  ss      1.00   125      0.10 6.84867e-07  10.726   118.00
+mos_point sg13_hv_nmos  ss      1.00   125      0.15 1.12093e-06   9.055   110.91
+mos_point sg13_hv_nmos  ss      1.00   125      0.20 1.70420e-06   7.758   104.94
+mos_point sg13_hv_nmos  ss      1.00   125      0.25 2.44628e-06   6.742    99.52
+mos_point sg13_hv_nmos  ss      1.00   125      0.30 3.35582e-06   5.933    94.27
+mos_point sg13_hv_nmos  ss      1.00   125      0.40 5.69954e-06   4.738    83.26
+mos_point sg13_hv_nmos  ss      2.00   -40      0.05 2.44331e-07  19.901   245.95
+mos_point sg13_hv_nmos  ss      2.00   -40      0.10 5.77030e-07  14.868   216.53
+mos_point sg13_hv_nmos  ss      2.00   -40      0.15 1.11442e-06  11.691   200.81
+mos_point sg13_hv_nmos  ss      2.00   -40      0.20 1.88906e-06   9.586   190.82
+mos_point sg13_hv_nmos  ss      2.00   -40      0.25 2.93298e-06   8.094   183.33
+mos_point sg13_hv_nmos  ss      2.00   -40      0.30 4.27094e-06   6.991   176.99
+mos_point sg13_hv_nmos  ss      2.00   -40      0.40 7.91687e-06   5.470   165.83
+mos_point sg13_hv_nmos  ss      2.00    27      0.05 2.94276e-07  16.402   255.86
+mos_point sg13_hv_nmos  ss      2.00    27      0.10 6.10476e-07  12.977   226.47
+mos_point sg13_hv_nmos  ss      2.00    27      0.15 1.09552e-06  10.552   208.42
+mos_point sg13_hv_nmos  ss      2.00    27      0.20 1.77276e-06   8.822   196.08
+mos_point sg13_hv_nmos  ss      2.00    27      0.25 2.66434e-06   7.538   186.61
+mos_point sg13_hv_nmos  ss      2.00    27      0.30 3.78591e-06   6.558   178.57
+mos_point sg13_hv_nmos  ss      2.00    27      0.40 6.77124e-06   5.171   164.11
+mos_point sg13_hv_nmos  ss      2.00   125      0.05 3.44757e-07  12.692   263.36
+mos_point sg13_hv_nmos  ss      2.00   125      0.10 6.16747e-07  10.645   236.18
+mos_point sg13_hv_nmos  ss      2.00   125      0.15 1.00606e-06   9.027   217.01
+mos_point sg13_hv_nmos  ss      2.00   125      0.20 1.52850e-06   7.757   202.71
+mos_point sg13_hv_nmos  ss      2.00   125      0.25 2.19498e-06   6.759   191.22
+mos_point sg13_hv_nmos  ss      2.00   125      0.30 3.01459e-06   5.963   181.28
+mos_point sg13_hv_nmos  ss      2.00   125      0.40 5.13999e-06   4.785   163.13
+mos_point sg13_hv_nmos  ss      4.00   -40      0.05 2.20975e-07  19.929   491.99
+mos_point sg13_hv_nmos  ss      4.00   -40      0.10 5.23788e-07  14.966   421.32
+mos_point sg13_hv_nmos  ss      4.00   -40      0.15 1.01675e-06  11.791   385.05
+mos_point sg13_hv_nmos  ss      4.00   -40      0.20 1.73185e-06   9.671   362.61
+mos_point sg13_hv_nmos  ss      4.00   -40      0.25 2.69919e-06   8.168   346.22
+mos_point sg13_hv_nmos  ss      4.00   -40      0.30 3.94407e-06   7.055   332.65
+mos_point sg13_hv_nmos  ss      4.00   -40      0.40 7.35325e-06   5.523   309.00
+mos_point sg13_hv_nmos  ss      4.00    27      0.05 2.70918e-07  16.378   516.07
+mos_point sg13_hv_nmos  ss      4.00    27      0.10 5.62353e-07  13.015   444.26
+mos_point sg13_hv_nmos  ss      4.00    27      0.15 1.01163e-06  10.608   402.27
+mos_point sg13_hv_nmos  ss      4.00    27      0.20 1.64176e-06   8.880   374.62
+mos_point sg13_hv_nmos  ss      4.00    27      0.25 2.47455e-06   7.594   354.16
+mos_point sg13_hv_nmos  ss      4.00    27      0.30 3.52577e-06   6.611   337.45
+mos_point sg13_hv_nmos  ss      4.00    27      0.40 6.33716e-06   5.218   308.98
+mos_point sg13_hv_nmos  ss      4.00   125      0.05 3.23448e-07  12.644   535.09
+mos_point sg13_hv_nmos  ss      4.00   125      0.10 5.77867e-07  10.637   467.72
+mos_point sg13_hv_nmos  ss      4.00   125      0.15 9.43452e-07   9.035   422.69
+mos_point sg13_hv_nmos  ss      4.00   125      0.20 1.43385e-06   7.781   390.59
+mos_point sg13_hv_nmos  ss      4.00   125      0.25 2.06188e-06   6.788   365.98
+mos_point sg13_hv_nmos  ss      4.00   125      0.30 2.83613e-06   5.994   345.72
+mos_point sg13_hv_nmos  ss      4.00   125      0.40 4.85134e-06   4.818   311.47
+mos_point sg13_hv_nmos  ss      8.00   -40      0.05 2.07915e-07  19.972   978.31
+mos_point sg13_hv_nmos  ss      8.00   -40      0.10 4.94569e-07  15.050   821.00
+mos_point sg13_hv_nmos  ss      8.00   -40      0.15 9.64025e-07  11.870   741.98
+mos_point sg13_hv_nmos  ss      8.00   -40      0.20 1.64893e-06   9.732   693.60
+mos_point sg13_hv_nmos  ss      8.00   -40      0.25 2.57634e-06   8.223   658.66
+mos_point sg13_hv_nmos  ss      8.00   -40      0.30 3.77403e-06   7.101   630.12
+mos_point sg13_hv_nmos  ss      8.00   -40      0.40 7.06427e-06   5.557   581.17
+mos_point sg13_hv_nmos  ss      8.00    27      0.05 2.57894e-07  16.382  1031.02
+mos_point sg13_hv_nmos  ss      8.00    27      0.10 5.35982e-07  13.054   869.43
+mos_point sg13_hv_nmos  ss      8.00    27      0.15 9.66340e-07  10.656   777.74
+mos_point sg13_hv_nmos  ss      8.00    27      0.20 1.57191e-06   8.926   718.48
+mos_point sg13_hv_nmos  ss      8.00    27      0.25 2.37442e-06   7.635   675.32
+mos_point sg13_hv_nmos  ss      8.00    27      0.30 3.38970e-06   6.647   640.64
+mos_point sg13_hv_nmos  ss      8.00    27      0.40 6.11279e-06   5.247   583.17
+mos_point sg13_hv_nmos  ss      8.00   125      0.05 3.11446e-07  12.629  1073.32
+mos_point sg13_hv_nmos  ss      8.00   125      0.10 5.56360e-07  10.645   920.06
+mos_point sg13_hv_nmos  ss      8.00   125      0.15 9.08969e-07   9.054   821.04
+mos_point sg13_hv_nmos  ss      8.00   125      0.20 1.38290e-06   7.804   752.14
+mos_point sg13_hv_nmos  ss      8.00   125      0.25 1.99095e-06   6.812   700.41
+mos_point sg13_hv_nmos  ss      8.00   125      0.30 2.74181e-06   6.018   658.77
+mos_point sg13_hv_nmos  ss      8.00   125      0.40 4.70055e-06   4.840   590.94
+mos_point sg13_hv_nmos  ss     16.00   -40      0.05 2.00732e-07  20.011  1899.48
+mos_point sg13_hv_nmos  ss     16.00   -40      0.10 4.78727e-07  15.108  1567.53
+mos_point sg13_hv_nmos  ss     16.00   -40      0.15 9.35757e-07  11.922  1403.44
+mos_point sg13_hv_nmos  ss     16.00   -40      0.20 1.60439e-06   9.775  1303.61
+mos_point sg13_hv_nmos  ss     16.00   -40      0.25 2.51158e-06   8.258  1231.95
+mos_point sg13_hv_nmos  ss     16.00   -40      0.30 3.68501e-06   7.130  1173.91
+mos_point sg13_hv_nmos  ss     16.00   -40      0.40 6.91451e-06   5.578  1075.72
+mos_point sg13_hv_nmos  ss     16.00    27      0.05 2.50899e-07  16.390  2008.52
+mos_point sg13_hv_nmos  ss     16.00    27      0.10 5.21940e-07  13.080  1665.47
+mos_point sg13_hv_nmos  ss     16.00    27      0.15 9.42398e-07  10.686  1475.19
+mos_point sg13_hv_nmos  ss     16.00    27      0.20 1.53582e-06   8.951  1353.70
+mos_point sg13_hv_nmos  ss     16.00    27      0.25 2.32213e-06   7.660  1266.02
+mos_point sg13_hv_nmos  ss     16.00    27      0.30 3.31897e-06   6.670  1196.24
+mos_point sg13_hv_nmos  ss     16.00    27      0.40 5.99703e-06   5.265  1082.32
+mos_point sg13_hv_nmos  ss     16.00   125      0.05 3.05234e-07  12.622  2096.85
+mos_point sg13_hv_nmos  ss     16.00   125      0.10 5.45256e-07  10.650  1769.24
+mos_point sg13_hv_nmos  ss     16.00   125      0.15 8.91215e-07   9.065  1562.82
+mos_point sg13_hv_nmos  ss     16.00   125      0.20 1.35674e-06   7.818  1421.55
+mos_point sg13_hv_nmos  ss     16.00   125      0.25 1.95463e-06   6.826  1316.82
+mos_point sg13_hv_nmos  ss     16.00   125      0.30 2.69365e-06   6.031  1233.48
+mos_point sg13_hv_nmos  ss     16.00   125      0.40 4.62387e-06   4.851  1100.14
+mos_point sg13_hv_nmos  ss     32.00   -40      0.05 1.96673e-07  20.042  3581.53
+mos_point sg13_hv_nmos  ss     32.00   -40      0.10 4.69915e-07  15.147  2914.21
+mos_point sg13_hv_nmos  ss     32.00   -40      0.15 9.20218e-07  11.956  2587.87
+mos_point sg13_hv_nmos  ss     32.00   -40      0.20 1.58013e-06   9.802  2389.86
+mos_point sg13_hv_nmos  ss     32.00   -40      0.25 2.47661e-06   8.280  2248.09
+mos_point sg13_hv_nmos  ss     32.00   -40      0.30 3.63725e-06   7.148  2133.82
+mos_point sg13_hv_nmos  ss     32.00   -40      0.40 6.83501e-06   5.591  1942.60
+mos_point sg13_hv_nmos  ss     32.00    27      0.05 2.47280e-07  16.394  3796.30
+mos_point sg13_hv_nmos  ss     32.00    27      0.10 5.14672e-07  13.095  3105.37
+mos_point sg13_hv_nmos  ss     32.00    27      0.15 9.30018e-07  10.702  2728.21
+mos_point sg13_hv_nmos  ss     32.00    27      0.20 1.51724e-06   8.965  2489.22
+mos_point sg13_hv_nmos  ss     32.00    27      0.25 2.29519e-06   7.674  2317.65
+mos_point sg13_hv_nmos  ss     32.00    27      0.30 3.28262e-06   6.682  2181.81
+mos_point sg13_hv_nmos  ss     32.00    27      0.40 5.93777e-06   5.274  1962.00
+mos_point sg13_hv_nmos  ss     32.00   125      0.05 3.01855e-07  12.620  3973.95
+mos_point sg13_hv_nmos  ss     32.00   125      0.10 5.39265e-07  10.655  3310.71
+mos_point sg13_hv_nmos  ss     32.00   125      0.15 8.81703e-07   9.072  2900.45
+mos_point sg13_hv_nmos  ss     32.00   125      0.20 1.34281e-06   7.826  2622.86
+mos_point sg13_hv_nmos  ss     32.00   125      0.25 1.93539e-06   6.834  2418.72
+mos_point sg13_hv_nmos  ss     32.00   125      0.30 2.66825e-06   6.039  2257.34
+mos_point sg13_hv_nmos  ss     32.00   125      0.40 4.58371e-06   4.858  2001.23
+mos_point sg13_hv_nmos  ff      1.00   -40      0.05 3.07790e-07  20.235   122.86
+mos_point sg13_hv_nmos  ff      1.00   -40      0.10 7.35074e-07  15.013   112.91
+mos_point sg13_hv_nmos  ff      1.00   -40      0.15 1.42708e-06  11.765   107.01
+mos_point sg13_hv_nmos  ff      1.00   -40      0.20 2.42573e-06   9.626   102.90
+mos_point sg13_hv_nmos  ff      1.00   -40      0.25 3.77159e-06   8.113    99.58
+mos_point sg13_hv_nmos  ff      1.00   -40      0.30 5.49478e-06   6.993    96.64
+mos_point sg13_hv_nmos  ff      1.00   -40      0.40 1.01732e-05   5.445    91.04
+mos_point sg13_hv_nmos  ff      1.00    27      0.05 3.62828e-07  16.714   125.55
+mos_point sg13_hv_nmos  ff      1.00    27      0.10 7.61334e-07  13.139   115.80
+mos_point sg13_hv_nmos  ff      1.00    27      0.15 1.37320e-06  10.647   109.11
+mos_point sg13_hv_nmos  ff      1.00    27      0.20 2.23105e-06   8.865   104.00
+mos_point sg13_hv_nmos  ff      1.00    27      0.25 3.35802e-06   7.554    99.63
+mos_point sg13_hv_nmos  ff      1.00    27      0.30 4.77328e-06   6.556    95.53
+mos_point sg13_hv_nmos  ff      1.00    27      0.40 8.52329e-06   5.142    87.01
+mos_point sg13_hv_nmos  ff      1.00   125      0.05 4.16853e-07  12.933   126.89
+mos_point sg13_hv_nmos  ff      1.00   125      0.10 7.52196e-07  10.803   117.95
+mos_point sg13_hv_nmos  ff      1.00   125      0.15 1.23530e-06   9.116   110.87
+mos_point sg13_hv_nmos  ff      1.00   125      0.20 1.88326e-06   7.808   104.92
+mos_point sg13_hv_nmos  ff      1.00   125      0.25 2.70952e-06   6.784    99.53
+mos_point sg13_hv_nmos  ff      1.00   125      0.30 3.72425e-06   5.970    94.28
+mos_point sg13_hv_nmos  ff      1.00   125      0.40 6.34619e-06   4.768    83.23
+mos_point sg13_hv_nmos  ff      2.00   -40      0.05 2.67066e-07  20.111   245.78
+mos_point sg13_hv_nmos  ff      2.00   -40      0.10 6.36042e-07  15.004   216.49
+mos_point sg13_hv_nmos  ff      2.00   -40      0.15 1.23561e-06  11.793   200.94
+mos_point sg13_hv_nmos  ff      2.00   -40      0.20 2.10403e-06   9.668   191.07
+mos_point sg13_hv_nmos  ff      2.00   -40      0.25 3.27905e-06   8.163   183.66
+mos_point sg13_hv_nmos  ff      2.00   -40      0.30 4.79010e-06   7.050   177.39
+mos_point sg13_hv_nmos  ff      2.00   -40      0.40 8.92509e-06   5.516   166.43
+mos_point sg13_hv_nmos  ff      2.00    27      0.05 3.21244e-07  16.581   255.70
+mos_point sg13_hv_nmos  ff      2.00    27      0.10 6.71382e-07  13.101   226.33
+mos_point sg13_hv_nmos  ff      2.00    27      0.15 1.21123e-06  10.644   208.37
+mos_point sg13_hv_nmos  ff      2.00    27      0.20 1.96800e-06   8.895   196.12
+mos_point sg13_hv_nmos  ff      2.00    27      0.25 2.96755e-06   7.598   186.71
+mos_point sg13_hv_nmos  ff      2.00    27      0.30 4.22839e-06   6.609   178.72
+mos_point sg13_hv_nmos  ff      2.00    27      0.40 7.59603e-06   5.209   164.35
+mos_point sg13_hv_nmos  ff      2.00   125      0.05 3.76636e-07  12.818   263.11
+mos_point sg13_hv_nmos  ff      2.00   125      0.10 6.77477e-07  10.740   235.88
+mos_point sg13_hv_nmos  ff      2.00   125      0.15 1.10972e-06   9.101   216.75
+mos_point sg13_hv_nmos  ff      2.00   125      0.20 1.69154e-06   7.816   202.50
+mos_point sg13_hv_nmos  ff      2.00   125      0.25 2.43562e-06   6.807   191.06
+mos_point sg13_hv_nmos  ff      2.00   125      0.30 3.35264e-06   6.004   181.15
+mos_point sg13_hv_nmos  ff      2.00   125      0.40 5.73725e-06   4.818   163.01
+mos_point sg13_hv_nmos  ff      4.00   -40      0.05 2.41482e-07  20.146   491.47
+mos_point sg13_hv_nmos  ff      4.00   -40      0.10 5.77419e-07  15.108   421.15
+mos_point sg13_hv_nmos  ff      4.00   -40      0.15 1.12770e-06  11.896   385.28
+mos_point sg13_hv_nmos  ff      4.00   -40      0.20 1.92995e-06   9.756   363.10
+mos_point sg13_hv_nmos  ff      4.00   -40      0.25 3.01965e-06   8.240   346.87
+mos_point sg13_hv_nmos  ff      4.00   -40      0.30 4.42698e-06   7.117   333.37
+mos_point sg13_hv_nmos  ff      4.00   -40      0.40 8.29829e-06   5.570   309.79
+mos_point sg13_hv_nmos  ff      4.00    27      0.05 2.95991e-07  16.559   515.46
+mos_point sg13_hv_nmos  ff      4.00    27      0.10 6.19047e-07  13.140   443.77
+mos_point sg13_hv_nmos  ff      4.00    27      0.15 1.11967e-06  10.702   402.05
+mos_point sg13_hv_nmos  ff      4.00    27      0.20 1.82466e-06   8.955   374.63
+mos_point sg13_hv_nmos  ff      4.00    27      0.25 2.75955e-06   7.655   354.30
+mos_point sg13_hv_nmos  ff      4.00    27      0.30 3.94301e-06   6.663   337.66
+mos_point sg13_hv_nmos  ff      4.00    27      0.40 7.11946e-06   5.257   309.23
+mos_point sg13_hv_nmos  ff      4.00   125      0.05 3.53278e-07  12.777   534.38
+mos_point sg13_hv_nmos  ff      4.00   125      0.10 6.34842e-07  10.738   466.94
+mos_point sg13_hv_nmos  ff      4.00   125      0.15 1.04108e-06   9.113   422.02
+mos_point sg13_hv_nmos  ff      4.00   125      0.20 1.58776e-06   7.844   390.06
+mos_point sg13_hv_nmos  ff      4.00   125      0.25 2.28973e-06   6.840   365.56
+mos_point sg13_hv_nmos  ff      4.00   125      0.30 3.15710e-06   6.038   345.37
+mos_point sg13_hv_nmos  ff      4.00   125      0.40 5.42128e-06   4.852   311.14
+mos_point sg13_hv_nmos  ff      8.00   -40      0.05 2.27100e-07  20.196   977.27
+mos_point sg13_hv_nmos  ff      8.00   -40      0.10 5.45096e-07  15.197   820.68
+mos_point sg13_hv_nmos  ff      8.00   -40      0.15 1.06921e-06  11.979   742.50
+mos_point sg13_hv_nmos  ff      8.00   -40      0.20 1.83777e-06   9.820   694.67
+mos_point sg13_hv_nmos  ff      8.00   -40      0.25 2.88287e-06   8.297   660.02
+mos_point sg13_hv_nmos  ff      8.00   -40      0.30 4.23749e-06   7.165   631.60
+mos_point sg13_hv_nmos  ff      8.00   -40      0.40 7.97608e-06   5.607   582.62
+mos_point sg13_hv_nmos  ff      8.00    27      0.05 2.81627e-07  16.569  1029.70
+mos_point sg13_hv_nmos  ff      8.00    27      0.10 5.89877e-07  13.184   868.40
+mos_point sg13_hv_nmos  ff      8.00    27      0.15 1.06948e-06  10.753   777.32
+mos_point sg13_hv_nmos  ff      8.00    27      0.20 1.74720e-06   9.003   718.52
+mos_point sg13_hv_nmos  ff      8.00    27      0.25 2.64847e-06   7.699   675.64
+mos_point sg13_hv_nmos  ff      8.00    27      0.30 3.79204e-06   6.702   641.10
+mos_point sg13_hv_nmos  ff      8.00    27      0.40 6.87075e-06   5.289   583.62
+mos_point sg13_hv_nmos  ff      8.00   125      0.05 3.40348e-07  12.764  1071.41
+mos_point sg13_hv_nmos  ff      8.00   125      0.10 6.11561e-07  10.746   918.16
+mos_point sg13_hv_nmos  ff      8.00   125      0.15 1.00364e-06   9.133   819.48
+mos_point sg13_hv_nmos  ff      8.00   125      0.20 1.53233e-06   7.868   750.94
+mos_point sg13_hv_nmos  ff      8.00   125      0.25 2.21248e-06   6.865   699.48
+mos_point sg13_hv_nmos  ff      8.00   125      0.30 3.05431e-06   6.062   658.01
+mos_point sg13_hv_nmos  ff      8.00   125      0.40 5.25690e-06   4.874   590.27
+mos_point sg13_hv_nmos  ff     16.00   -40      0.05 2.19252e-07  20.236  1897.20
+mos_point sg13_hv_nmos  ff     16.00   -40      0.10 5.27660e-07  15.256  1566.91
+mos_point sg13_hv_nmos  ff     16.00   -40      0.15 1.03796e-06  12.032  1404.53
+mos_point sg13_hv_nmos  ff     16.00   -40      0.20 1.78837e-06   9.863  1305.81
+mos_point sg13_hv_nmos  ff     16.00   -40      0.25 2.81090e-06   8.333  1234.73
+mos_point sg13_hv_nmos  ff     16.00   -40      0.30 4.13840e-06   7.194  1176.91
+mos_point sg13_hv_nmos  ff     16.00   -40      0.40 7.80917e-06   5.628  1078.58
+mos_point sg13_hv_nmos  ff     16.00    27      0.05 2.73834e-07  16.580  2006.04
+mos_point sg13_hv_nmos  ff     16.00    27      0.10 5.74204e-07  13.213  1663.56
+mos_point sg13_hv_nmos  ff     16.00    27      0.15 1.04274e-06  10.785  1474.48
+mos_point sg13_hv_nmos  ff     16.00    27      0.20 1.70672e-06   9.031  1353.91
+mos_point sg13_hv_nmos  ff     16.00    27      0.25 2.59003e-06   7.726  1266.77
+mos_point sg13_hv_nmos  ff     16.00    27      0.30 3.71304e-06   6.725  1197.24
+mos_point sg13_hv_nmos  ff     16.00    27      0.40 6.74162e-06   5.307  1083.29
+mos_point sg13_hv_nmos  ff     16.00   125      0.05 3.33515e-07  12.758  2092.73
+mos_point sg13_hv_nmos  ff     16.00   125      0.10 5.99323e-07  10.753  1765.27
+mos_point sg13_hv_nmos  ff     16.00   125      0.15 9.84050e-07   9.145  1559.67
+mos_point sg13_hv_nmos  ff     16.00   125      0.20 1.50345e-06   7.883  1419.17
+mos_point sg13_hv_nmos  ff     16.00   125      0.25 2.17239e-06   6.880  1315.01
+mos_point sg13_hv_nmos  ff     16.00   125      0.30 3.00115e-06   6.077  1232.03
+mos_point sg13_hv_nmos  ff     16.00   125      0.40 5.17237e-06   4.887  1098.90
+mos_point sg13_hv_nmos  ff     32.00   -40      0.05 2.14803e-07  20.268  3577.23
+mos_point sg13_hv_nmos  ff     32.00   -40      0.10 5.17938e-07  15.296  2913.28
+mos_point sg13_hv_nmos  ff     32.00   -40      0.15 1.02074e-06  12.066  2590.25
+mos_point sg13_hv_nmos  ff     32.00   -40      0.20 1.76142e-06   9.891  2394.32
+mos_point sg13_hv_nmos  ff     32.00   -40      0.25 2.77195e-06   8.355  2253.63
+mos_point sg13_hv_nmos  ff     32.00   -40      0.30 4.08512e-06   7.212  2139.75
+mos_point sg13_hv_nmos  ff     32.00   -40      0.40 7.72038e-06   5.641  1948.23
+mos_point sg13_hv_nmos  ff     32.00    27      0.05 2.69956e-07  16.583  3791.01
+mos_point sg13_hv_nmos  ff     32.00    27      0.10 5.66341e-07  13.228  3101.64
+mos_point sg13_hv_nmos  ff     32.00    27      0.15 1.02927e-06  10.802  2726.96
+mos_point sg13_hv_nmos  ff     32.00    27      0.20 1.68660e-06   9.044  2489.78
+mos_point sg13_hv_nmos  ff     32.00    27      0.25 2.56052e-06   7.740  2319.26
+mos_point sg13_hv_nmos  ff     32.00    27      0.30 3.67316e-06   6.737  2183.91
+mos_point sg13_hv_nmos  ff     32.00    27      0.40 6.67652e-06   5.317  1964.02
+mos_point sg13_hv_nmos  ff     32.00   125      0.05 3.29724e-07  12.758  3966.72
+mos_point sg13_hv_nmos  ff     32.00   125      0.10 5.92607e-07  10.759  3303.52
+mos_point sg13_hv_nmos  ff     32.00   125      0.15 9.73399e-07   9.154  2894.78
+mos_point sg13_hv_nmos  ff     32.00   125      0.20 1.48787e-06   7.892  2618.63
+mos_point sg13_hv_nmos  ff     32.00   125      0.25 2.15090e-06   6.889  2415.55
+mos_point sg13_hv_nmos  ff     32.00   125      0.30 2.97282e-06   6.086  2254.84
+mos_point sg13_hv_nmos  ff     32.00   125      0.40 5.12771e-06   4.894  1999.07
+
+mos_point sg13_lv_nmos  tt      1.00   -40      0.05 1.37583e-06  20.483    38.10
+mos_point sg13_lv_nmos  tt      1.00   -40      0.10 3.29656e-06  14.946    36.15
+mos_point sg13_lv_nmos  tt      1.00   -40      0.15 6.35071e-06  11.553    35.21
+mos_point sg13_lv_nmos  tt      1.00   -40      0.20 1.06549e-05   9.305    34.28
+mos_point sg13_lv_nmos  tt      1.00   -40      0.25 1.62694e-05   7.710    33.10
+mos_point sg13_lv_nmos  tt      1.00   -40      0.30 2.31923e-05   6.525    31.64
+mos_point sg13_lv_nmos  tt      1.00   -40      0.40 4.07761e-05   4.886    28.00
+mos_point sg13_lv_nmos  tt      1.00    27      0.05 1.12459e-06  17.609    34.34
+mos_point sg13_lv_nmos  tt      1.00    27      0.10 2.43699e-06  13.583    33.46
+mos_point sg13_lv_nmos  tt      1.00    27      0.15 4.46432e-06  10.846    33.07
+mos_point sg13_lv_nmos  tt      1.00    27      0.20 7.29524e-06   8.907    32.56
+mos_point sg13_lv_nmos  tt      1.00    27      0.25 1.09722e-05   7.488    31.76
+mos_point sg13_lv_nmos  tt      1.00    27      0.30 1.55137e-05   6.413    30.65
+mos_point sg13_lv_nmos  tt      1.00    27      0.40 2.71596e-05   4.899    27.50
+mos_point sg13_lv_nmos  tt      1.00   125      0.05 8.48590e-07  14.348    29.92
+mos_point sg13_lv_nmos  tt      1.00   125      0.10 1.62432e-06  11.739    29.72
+mos_point sg13_lv_nmos  tt      1.00   125      0.15 2.77199e-06   9.770    29.83
+mos_point sg13_lv_nmos  tt      1.00   125      0.20 4.34359e-06   8.264    29.83
+mos_point sg13_lv_nmos  tt      1.00   125      0.25 6.37015e-06   7.101    29.55
+mos_point sg13_lv_nmos  tt      1.00   125      0.30 8.87206e-06   6.185    28.93
+mos_point sg13_lv_nmos  tt      1.00   125      0.40 1.53349e-05   4.849    26.58
+mos_point sg13_lv_nmos  tt      2.00   -40      0.05 1.42482e-06  20.701    46.73
+mos_point sg13_lv_nmos  tt      2.00   -40      0.10 3.44304e-06  15.071    44.33
+mos_point sg13_lv_nmos  tt      2.00   -40      0.15 6.66614e-06  11.616    43.05
+mos_point sg13_lv_nmos  tt      2.00   -40      0.20 1.12085e-05   9.344    41.81
+mos_point sg13_lv_nmos  tt      2.00   -40      0.25 1.71431e-05   7.740    40.33
+mos_point sg13_lv_nmos  tt      2.00   -40      0.30 2.44726e-05   6.554    38.58
+mos_point sg13_lv_nmos  tt      2.00   -40      0.40 4.31697e-05   4.924    34.39
+mos_point sg13_lv_nmos  tt      2.00    27      0.05 1.14446e-06  17.733    42.40
+mos_point sg13_lv_nmos  tt      2.00    27      0.10 2.49251e-06  13.658    41.30
+mos_point sg13_lv_nmos  tt      2.00    27      0.15 4.58250e-06  10.873    40.67
+mos_point sg13_lv_nmos  tt      2.00    27      0.20 7.49128e-06   8.924    39.92
+mos_point sg13_lv_nmos  tt      2.00    27      0.25 1.12745e-05   7.499    38.88
+mos_point sg13_lv_nmos  tt      2.00    27      0.30 1.59490e-05   6.423    37.54
+mos_point sg13_lv_nmos  tt      2.00    27      0.40 2.79613e-05   4.918    34.00
+mos_point sg13_lv_nmos  tt      2.00   125      0.05 8.51200e-07  14.405    37.18
+mos_point sg13_lv_nmos  tt      2.00   125      0.10 1.63349e-06  11.781    36.96
+mos_point sg13_lv_nmos  tt      2.00   125      0.15 2.79202e-06   9.791    37.00
+mos_point sg13_lv_nmos  tt      2.00   125      0.20 4.37794e-06   8.272    36.87
+mos_point sg13_lv_nmos  tt      2.00   125      0.25 6.42167e-06   7.102    36.44
+mos_point sg13_lv_nmos  tt      2.00   125      0.30 8.94389e-06   6.185    35.67
+mos_point sg13_lv_nmos  tt      2.00   125      0.40 1.54626e-05   4.855    33.10
+mos_point sg13_lv_nmos  ss      1.00   -40      0.05 1.30493e-06  20.644    37.47
+mos_point sg13_lv_nmos  ss      1.00   -40      0.10 3.14387e-06  15.018    35.72
+mos_point sg13_lv_nmos  ss      1.00   -40      0.15 6.07053e-06  11.590    34.91
+mos_point sg13_lv_nmos  ss      1.00   -40      0.20 1.01988e-05   9.317    34.07
+mos_point sg13_lv_nmos  ss      1.00   -40      0.25 1.55766e-05   7.708    32.94
+mos_point sg13_lv_nmos  ss      1.00   -40      0.30 2.21956e-05   6.512    31.53
+mos_point sg13_lv_nmos  ss      1.00   -40      0.40 3.89414e-05   4.858    28.00
+mos_point sg13_lv_nmos  ss      1.00    27      0.05 1.06370e-06  17.754    33.58
+mos_point sg13_lv_nmos  ss      1.00    27      0.10 2.31784e-06  13.668    32.90
+mos_point sg13_lv_nmos  ss      1.00    27      0.15 4.26055e-06  10.900    32.67
+mos_point sg13_lv_nmos  ss      1.00    27      0.20 6.97790e-06   8.943    32.29
+mos_point sg13_lv_nmos  ss      1.00    27      0.25 1.05105e-05   7.512    31.58
+mos_point sg13_lv_nmos  ss      1.00    27      0.30 1.48751e-05   6.427    30.53
+mos_point sg13_lv_nmos  ss      1.00    27      0.40 2.60630e-05   4.901    27.49
+mos_point sg13_lv_nmos  ss      1.00   125      0.05 8.02845e-07  14.461    29.05
+mos_point sg13_lv_nmos  ss      1.00   125      0.10 1.54384e-06  11.815    29.00
+mos_point sg13_lv_nmos  ss      1.00   125      0.15 2.64321e-06   9.826    29.28
+mos_point sg13_lv_nmos  ss      1.00   125      0.20 4.15202e-06   8.308    29.42
+mos_point sg13_lv_nmos  ss      1.00   125      0.25 6.10084e-06   7.135    29.25
+mos_point sg13_lv_nmos  ss      1.00   125      0.30 8.50975e-06   6.212    28.72
+mos_point sg13_lv_nmos  ss      1.00   125      0.40 1.47404e-05   4.866    26.52
+mos_point sg13_lv_nmos  ss      2.00   -40      0.05 1.35580e-06  20.787    45.83
+mos_point sg13_lv_nmos  ss      2.00   -40      0.10 3.28658e-06  15.117    43.75
+mos_point sg13_lv_nmos  ss      2.00   -40      0.15 6.37469e-06  11.644    42.68
+mos_point sg13_lv_nmos  ss      2.00   -40      0.20 1.07305e-05   9.362    41.57
+mos_point sg13_lv_nmos  ss      2.00   -40      0.25 1.64233e-05   7.750    40.18
+mos_point sg13_lv_nmos  ss      2.00   -40      0.30 2.34543e-05   6.559    38.49
+mos_point sg13_lv_nmos  ss      2.00   -40      0.40 4.13795e-05   4.923    34.41
+mos_point sg13_lv_nmos  ss      2.00    27      0.05 1.08593e-06  17.822    41.36
+mos_point sg13_lv_nmos  ss      2.00    27      0.10 2.37362e-06  13.718    40.56
+mos_point sg13_lv_nmos  ss      2.00    27      0.15 4.37502e-06  10.916    40.16
+mos_point sg13_lv_nmos  ss      2.00    27      0.20 7.16548e-06   8.957    39.57
+mos_point sg13_lv_nmos  ss      2.00    27      0.25 1.07996e-05   7.524    38.65
+mos_point sg13_lv_nmos  ss      2.00    27      0.30 1.52943e-05   6.443    37.39
+mos_point sg13_lv_nmos  ss      2.00    27      0.40 2.68568e-05   4.931    33.98
+mos_point sg13_lv_nmos  ss      2.00   125      0.05 8.07148e-07  14.482    36.03
+mos_point sg13_lv_nmos  ss      2.00   125      0.10 1.55407e-06  11.839    36.04
+mos_point sg13_lv_nmos  ss      2.00   125      0.15 2.66301e-06   9.836    36.28
+mos_point sg13_lv_nmos  ss      2.00   125      0.20 4.18414e-06   8.308    36.33
+mos_point sg13_lv_nmos  ss      2.00   125      0.25 6.14754e-06   7.132    36.04
+mos_point sg13_lv_nmos  ss      2.00   125      0.30 8.57375e-06   6.210    35.38
+mos_point sg13_lv_nmos  ss      2.00   125      0.40 1.48542e-05   4.873    32.99
+mos_point sg13_lv_nmos  ff      1.00   -40      0.05 1.45227e-06  20.421    38.97
+mos_point sg13_lv_nmos  ff      1.00   -40      0.10 3.47072e-06  14.902    36.71
+mos_point sg13_lv_nmos  ff      1.00   -40      0.15 6.67219e-06  11.522    35.56
+mos_point sg13_lv_nmos  ff      1.00   -40      0.20 1.11804e-05   9.280    34.50
+mos_point sg13_lv_nmos  ff      1.00   -40      0.25 1.70538e-05   7.693    33.22
+mos_point sg13_lv_nmos  ff      1.00   -40      0.30 2.42927e-05   6.513    31.69
+mos_point sg13_lv_nmos  ff      1.00   -40      0.40 4.26818e-05   4.883    27.89
+mos_point sg13_lv_nmos  ff      1.00    27      0.05 1.18704e-06  17.554    35.34
+mos_point sg13_lv_nmos  ff      1.00    27      0.10 2.56601e-06  13.538    34.18
+mos_point sg13_lv_nmos  ff      1.00    27      0.15 4.69073e-06  10.806    33.56
+mos_point sg13_lv_nmos  ff      1.00    27      0.20 7.65098e-06   8.873    32.89
+mos_point sg13_lv_nmos  ff      1.00    27      0.25 1.14889e-05   7.459    31.97
+mos_point sg13_lv_nmos  ff      1.00    27      0.30 1.62221e-05   6.387    30.77
+mos_point sg13_lv_nmos  ff      1.00    27      0.40 2.83390e-05   4.881    27.45
+mos_point sg13_lv_nmos  ff      1.00   125      0.05 8.95873e-07  14.295    30.99
+mos_point sg13_lv_nmos  ff      1.00   125      0.10 1.71073e-06  11.695    30.59
+mos_point sg13_lv_nmos  ff      1.00   125      0.15 2.91343e-06   9.730    30.51
+mos_point sg13_lv_nmos  ff      1.00   125      0.20 4.55664e-06   8.229    30.34
+mos_point sg13_lv_nmos  ff      1.00   125      0.25 6.67129e-06   7.069    29.92
+mos_point sg13_lv_nmos  ff      1.00   125      0.30 9.27747e-06   6.157    29.18
+mos_point sg13_lv_nmos  ff      1.00   125      0.40 1.59945e-05   4.826    26.65
+mos_point sg13_lv_nmos  ff      2.00   -40      0.05 1.50079e-06  20.662    47.77
+mos_point sg13_lv_nmos  ff      2.00   -40      0.10 3.62010e-06  15.038    44.97
+mos_point sg13_lv_nmos  ff      2.00   -40      0.15 6.99825e-06  11.588    43.45
+mos_point sg13_lv_nmos  ff      2.00   -40      0.20 1.17520e-05   9.321    42.06
+mos_point sg13_lv_nmos  ff      2.00   -40      0.25 1.79548e-05   7.719    40.47
+mos_point sg13_lv_nmos  ff      2.00   -40      0.30 2.56075e-05   6.537    38.63
+mos_point sg13_lv_nmos  ff      2.00   -40      0.40 4.51049e-05   4.912    34.31
+mos_point sg13_lv_nmos  ff      2.00    27      0.05 1.20639e-06  17.692    43.60
+mos_point sg13_lv_nmos  ff      2.00    27      0.10 2.62214e-06  13.620    42.14
+mos_point sg13_lv_nmos  ff      2.00    27      0.15 4.81036e-06  10.842    41.25
+mos_point sg13_lv_nmos  ff      2.00    27      0.20 7.85382e-06   8.894    40.31
+mos_point sg13_lv_nmos  ff      2.00    27      0.25 1.18032e-05   7.472    39.13
+mos_point sg13_lv_nmos  ff      2.00    27      0.30 1.66760e-05   6.399    37.68
+mos_point sg13_lv_nmos  ff      2.00    27      0.40 2.91732e-05   4.899    33.99
+mos_point sg13_lv_nmos  ff      2.00   125      0.05 8.96860e-07  14.365    38.46
+mos_point sg13_lv_nmos  ff      2.00   125      0.10 1.71788e-06  11.746    37.98
+mos_point sg13_lv_nmos  ff      2.00   125      0.15 2.93126e-06   9.758    37.78
+mos_point sg13_lv_nmos  ff      2.00   125      0.20 4.58913e-06   8.242    37.46
+mos_point sg13_lv_nmos  ff      2.00   125      0.25 6.72211e-06   7.076    36.87
+mos_point sg13_lv_nmos  ff      2.00   125      0.30 9.35071e-06   6.162    35.98
+mos_point sg13_lv_nmos  ff      2.00   125      0.40 1.61315e-05   4.835    33.22
+
+# ------------------------------------------------------------------------------
 # Worst residuals
 # ------------------------------------------------------------------------------
 

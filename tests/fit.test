@@ -174,6 +174,151 @@ test worst-4 {the kit file names the worst VBE fit, worse one first} {
 } {worst vbe 5.00 uV typ 1e-06}
 
 # ------------------------------------------------------------------------------
+# MOS fits of synthetic curves
+# ------------------------------------------------------------------------------
+# gm/ID = 20 - sum of b tanh((VGS - V) / 0.1), so that gm/ID falls fastest at
+# the V of the largest b. ID is its integral, and gds = ID / 20 V, so that
+# the gain is 20 gm/ID.
+
+proc synthetic_mos {falls {sweep_end 1.6}} {
+    set vgs {}
+    set id {}
+    set gm {}
+    set gds {}
+    for {set index 0} {$index <= round($sweep_end / 0.005)} {incr index} {
+        set v [expr {$index * 0.005}]
+        set ratio 20.0
+        set exponent [expr {20.0 * $v}]
+        foreach {fall centre} $falls {
+            set ratio [expr {$ratio - $fall * tanh(($v - $centre) / 0.1)}]
+            set exponent [expr {$exponent - $fall * 0.1 * log(cosh(($v - $centre) / 0.1))}]
+        }
+        set current [expr {1e-12 * exp($exponent)}]
+        lappend vgs $v
+        lappend id $current
+        lappend gm [expr {$current * $ratio}]
+        lappend gds [expr {$current / 20.0}]
+    }
+    return [list $vgs $id $gm $gds]
+}
+
+proc synthetic_current {falls v} {
+    set exponent [expr {20.0 * $v}]
+    foreach {fall centre} $falls {
+        set exponent [expr {$exponent - $fall * 0.1 * log(cosh(($v - $centre) / 0.1))}]
+    }
+    return [expr {1e-12 * exp($exponent)}]
+}
+
+proc fit_synthetic {falls {sweep_end 1.6}} {
+    lassign [synthetic_mos $falls $sweep_end] vgs id gm gds
+    return [bukref::fit::mos $vgs $id $gm $gds 10.0 2.0 $bukref::kit::overdrives]
+}
+
+test mos-1 {VT is where gm/ID falls fastest, between sweep points} -body {
+    set fit [fit_synthetic {8 0.5123}]
+    expr {abs([dict get $fit vt] - 0.5123) < 0.2e-3}
+} -result 1
+
+test mos-2 {the density is ID/(W/L) at VT + overdrive} -body {
+    set fit [fit_synthetic {8 0.5123}]
+    set vt [dict get $fit vt]
+    set result {}
+    foreach point [dict get $fit points] {
+        lassign $point overdrive density
+        set expected [expr {[synthetic_current {8 0.5123} [expr {$vt + $overdrive}]] * 2.0 / 10.0}]
+        lappend result [expr {abs($density / $expected - 1.0) < 1e-3}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+test mos-3 {gm/ID and the gain at each overdrive} -body {
+    set fit [fit_synthetic {8 0.5123}]
+    set vt [dict get $fit vt]
+    set result {}
+    foreach point [dict get $fit points] {
+        lassign $point overdrive density gm_id gain
+        set expected [expr {20.0 - 8.0 * tanh(($vt + $overdrive - 0.5123) / 0.1)}]
+        lappend result [expr {abs($gm_id - $expected) < 1e-3 * $expected \
+            && abs($gain - 20.0 * $gm_id) < 1e-6 * $gain}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+test mos-4 {of two falls the steeper is taken, steeper first} -body {
+    set fit [fit_synthetic {8 0.4 4 0.9}]
+    expr {abs([dict get $fit vt] - 0.4) < 1e-3}
+} -result 1
+
+test mos-5 {of two falls the steeper is taken, steeper last} -body {
+    set fit [fit_synthetic {4 0.4 8 0.9}]
+    expr {abs([dict get $fit vt] - 0.9) < 1e-3}
+} -result 1
+
+test mos-6 {a fall at the end of the sweep is refused} -body {
+    fit_synthetic {8 1.7}
+} -returnCodes error -result {gm/ID falls fastest at the end of the sweep, so VT cannot be found}
+
+test mos-7 {VT + 0.4 V just inside the sweep passes} -body {
+    set fit [fit_synthetic {8 1.19}]
+    lindex [dict get $fit points] end 0
+} -result 0.4
+
+test mos-8 {VT + 0.4 V just past the sweep is refused} -body {
+    fit_synthetic {8 1.21}
+} -returnCodes error -match glob -result {VT + 0.4 V is 1.61*, outside the sweep from 0 to 1.6 V}
+
+test mos-9 {a current that is not positive is refused} -body {
+    lassign [synthetic_mos {8 0.5}] vgs id gm gds
+    bukref::fit::mos $vgs [lreplace $id 3 3 0.0] $gm $gds 10.0 2.0 $bukref::kit::overdrives
+} -returnCodes error -result {the drain current is 0.0 A, not positive}
+
+test mos-10 {a density that does not rise is refused} -body {
+    lassign [synthetic_mos {8 0.5}] vgs id gm gds
+    bukref::fit::mos $vgs $id $gm $gds 10.0 2.0 {0.1 0.2 0.2}
+} -returnCodes error -result {the density at VT + 0.2 V does not rise with the overdrive}
+
+test mos-11 {a missing MOS table stops the fit, naming the file} -setup {
+    set build [makeDirectory mos_missing]
+} -body {
+    bukref::fit::mos_tables $build
+} -cleanup {
+    removeDirectory mos_missing
+} -returnCodes error -match glob -result {*mos_missing/sg13_hv_pmos_tt/mos_m40.txt: no such ngspice output}
+
+test mos-12 {a MOS table of other columns stops the fit} -setup {
+    set build [makeDirectory mos_garbled]
+    file mkdir [file join $build sg13_hv_pmos_tt]
+    file copy [case table_good.txt] [file join $build sg13_hv_pmos_tt mos_m40.txt]
+} -body {
+    bukref::fit::mos_tables $build
+} -cleanup {
+    removeDirectory mos_garbled
+} -returnCodes error -match glob -result {*mos_garbled/sg13_hv_pmos_tt/mos_m40.txt:1: expected the columns 'i(vd1) *', found 'v(a) v(b)'}
+
+test mos-13 {the kit file's MOS section reads back} -setup {
+    set fit [fit_synthetic {8 0.5123}]
+    set mos_fits [list sg13_hv_nmos tt 2.0 27 $fit]
+    set text [bukref::fit::kit_file {} {} {} {} {} {} test $mos_fits]
+    set path [makeFile $text kit_mos.tcl]
+} -body {
+    set kit [bukref::mos::read $path]
+    list [expr {abs([bukref::mos::vt $kit sg13_hv_nmos tt 2 27] - [dict get $fit vt]) < 1e-5}] \
+        [expr {abs([bukref::mos::density $kit sg13_hv_nmos tt 2 27 0.2] \
+            / [lindex [dict get $fit points] 3 1] - 1.0) < 1e-5}] \
+        [dict get $kit mos units]
+} -cleanup {
+    removeFile kit_mos.tcl
+} -result {1 1 {sg13_hv_nmos {10.0 1.0}}}
+
+# Three vectors (ID, gm, gds) for each of the six hv lengths
+test mos-14 {a PMOS deck holds source and bulk on VDD and a table for each temperature} -body {
+    lassign [bukref::extract::mos_deck sg13_hv_pmos tt] text vectors
+    list [regexp -line {^XM1 d1 g vdd vdd sg13_hv_pmos w=10u l=1u ng=1$} $text] \
+        [regexp -all -line {^wrdata mos_(m40|27|125)\.txt } $text] [llength $vectors]
+} -result {1 3 18}
+
+# ------------------------------------------------------------------------------
 # ngspice output
 # ------------------------------------------------------------------------------
 

@@ -129,8 +129,8 @@ test command-3 {the layout step stops on a missing spec file} -body {
     bukref layout --spec [case spec_no_such_file.tcl]
 } -match glob -result {1 {bukref: *spec_no_such_file.tcl: no such spec file}}
 
-test command-4 {an unknown step is refused} -body {
+test command-4 {an unknown step is refused with the usage of every step} -body {
     bukref nokit
-} -result {2 {usage: bukref extract|fit|size|explore|layout [--spec FILE] [--kit FILE] [--out FILE]}}
+} -result {2 {       bukref measure tc [--dir FOLDER] [--predicted FILE]}}
 
 cleanupTests

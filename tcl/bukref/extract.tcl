@@ -106,6 +106,69 @@ proc bukref::extract::res_deck {corner temp_range} {
     return [list $text $vectors]
 }
 
+# ID(VGS) of one unit of each length at a fixed |VDS|, with gm and gds of
+# the PSP device inside the kit's subcircuit. An NMOS has its source and
+# bulk on ground, a PMOS on VDD, and both sweep |VGS| from 0 V. The sweep
+# is repeated at each temperature into its own table.
+proc bukref::extract::mos_deck {device corner} {
+    lassign [mos_unit $device] library vds lengths sweep_end
+    set width [format %g $bukref::kit::mos_width]
+    set text [deck_header "ID(VGS) of $device units at |VDS| = $vds V, mos_$corner" $library mos_$corner]
+    set pmos [string match *_pmos $device]
+    if {$pmos} {
+        append text "Vdd vdd 0 3.3\n"
+        append text "Vgs vdd g 0\n"
+    } else {
+        append text "Vgs g 0 0\n"
+    }
+    set vectors {}
+    set index 0
+    foreach length $lengths {
+        incr index
+        if {$pmos} {
+            append text "Vd$index vdd d$index $vds\n"
+            append text "XM$index d$index g vdd vdd $device w=${width}u l=${length}u ng=1\n"
+        } else {
+            append text "Vd$index d$index 0 $vds\n"
+            append text "XM$index d$index g 0 0 $device w=${width}u l=${length}u ng=1\n"
+        }
+        set inner n.xm$index.n$device
+        lappend vectors i(vd$index) @$inner\[gm\] @$inner\[gds\]
+    }
+
+    append text [join [list \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=12" \
+        "save [join $vectors]"] \n]
+    append text \n
+    foreach temp $bukref::kit::mos_temps {
+        append text "option temp=$temp\n"
+        append text "dc vgs 0 $sweep_end $bukref::kit::mos_step\n"
+        append text "wrdata [mos_table $temp] [join $vectors]\n"
+    }
+    append text ".endc\n.end\n"
+    return [list $text $vectors]
+}
+
+# Library, |VDS|, lengths and sweep end of a MOS unit
+proc bukref::extract::mos_unit {device} {
+    foreach {name library vds lengths sweep_end} $bukref::kit::mos_units {
+        if {$name eq $device} {
+            return [list $library $vds $lengths $sweep_end]
+        }
+    }
+    error "unknown MOS device '$device'"
+}
+
+# Table of one temperature, -40 C becomes mos_m40.txt
+proc bukref::extract::mos_table {temp} {
+    return mos_[string map {- m} $temp].txt
+}
+
 # ------------------------------------------------------------------------------
 # Extraction
 # ------------------------------------------------------------------------------
@@ -116,6 +179,13 @@ proc bukref::extract::run {spec spec_path build} {
         error "$spec_path: kit is not set"
     }
     set paths [bukref::kit::paths [dict get $spec kit]]
+
+    # Checked before the folders are cleared, so that a machine without
+    # ngspice keeps the runs that it has
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+
     set temp_range {-40 125}
     if {[dict exists $spec temp_range]} {
         set temp_range [dict get $spec temp_range]
@@ -140,6 +210,19 @@ proc bukref::extract::run {spec spec_path build} {
         set path [file join $folder $kind.sp]
         bukref::spec::write_file $path $text
         lappend files $path
+    }
+
+    # MOS units, one folder for each device and corner
+    foreach {device library vds lengths sweep_end} $bukref::kit::mos_units {
+        foreach corner $bukref::kit::mos_corners {
+            set folder [file join $build ${device}_$corner]
+            file delete -force $folder
+            file mkdir $folder
+            lassign [mos_deck $device $corner] text vectors
+            set path [file join $folder mos.sp]
+            bukref::spec::write_file $path $text
+            lappend files $path
+        }
     }
 
     set channel [open [file join $build temp_range] w]

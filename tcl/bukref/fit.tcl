@@ -172,6 +172,115 @@ proc bukref::fit::resistor {temps resistance} {
         residual [expr {[worst $residuals] / $r0}]]
 }
 
+# Threshold and table of a MOS unit in saturation. VT is where gm/ID falls
+# fastest with VGS, found between the sweep points by a parabola through the
+# three steepest slopes. At each overdrive, ID is interpolated in log
+# between the sweep points and gm/ID, gm/gds linearly. Returns vt and a list
+# of {overdrive density gm_id gain}, the density in A per square.
+proc bukref::fit::mos {vgs id gm gds width length overdrives} {
+    set count [llength $vgs]
+    if {$count < 5 || [llength $id] != $count || [llength $gm] != $count || [llength $gds] != $count} {
+        error "a MOS fit needs five or more sweep points, each with ID, gm and gds"
+    }
+    foreach value $id {
+        if {$value <= 0.0} {
+            error "the drain current is $value A, not positive"
+        }
+    }
+
+    # Steepest fall of gm/ID
+    set ratio {}
+    foreach current $id slope $gm {
+        lappend ratio [expr {$slope / $current}]
+    }
+    set falls {}
+    for {set index 1} {$index < $count - 1} {incr index} {
+        lappend falls [expr {([lindex $ratio $index+1] - [lindex $ratio $index-1]) \
+            / ([lindex $vgs $index+1] - [lindex $vgs $index-1])}]
+    }
+    set steepest 0
+    for {set index 1} {$index < [llength $falls]} {incr index} {
+        if {[lindex $falls $index] < [lindex $falls $steepest]} {
+            set steepest $index
+        }
+    }
+    if {$steepest == 0 || $steepest == [llength $falls] - 1} {
+        error "gm/ID falls fastest at the end of the sweep, so VT cannot be found"
+    }
+    lassign [lrange $falls $steepest-1 $steepest+1] before at after
+    set step [expr {[lindex $vgs $steepest+2] - [lindex $vgs $steepest+1]}]
+    set shift [expr {0.5 * ($before - $after) / ($before - 2.0 * $at + $after)}]
+    set vt [expr {[lindex $vgs $steepest+1] + $shift * $step}]
+
+    set points {}
+    set previous 0.0
+    foreach overdrive $overdrives {
+        set gate [expr {$vt + $overdrive}]
+        if {$gate < [lindex $vgs 0] || $gate > [lindex $vgs end]} {
+            error [format "VT + %g V is %.4f V, outside the sweep from %g to %g V" \
+                $overdrive $gate [lindex $vgs 0] [lindex $vgs end]]
+        }
+        set index 0
+        while {$index < $count - 2 && [lindex $vgs $index+1] < $gate} {
+            incr index
+        }
+        set low [lindex $vgs $index]
+        set fraction [expr {($gate - $low) / ([lindex $vgs $index+1] - $low)}]
+        set current [expr {exp(log([lindex $id $index]) \
+            + $fraction * (log([lindex $id $index+1]) - log([lindex $id $index])))}]
+        set gains {}
+        foreach slope [lrange $gm $index $index+1] output [lrange $gds $index $index+1] {
+            if {$slope <= 0.0 || $output <= 0.0} {
+                error [format "gm or gds is not positive at VT + %g V" $overdrive]
+            }
+            lappend gains [expr {$slope / $output}]
+        }
+        set point_ratio [expr {[lindex $ratio $index] + $fraction * ([lindex $ratio $index+1] - [lindex $ratio $index])}]
+        set point_gain [expr {[lindex $gains 0] + $fraction * ([lindex $gains 1] - [lindex $gains 0])}]
+        set density [expr {$current * $length / $width}]
+        if {$density <= $previous} {
+            error [format "the density at VT + %g V does not rise with the overdrive" $overdrive]
+        }
+        set previous $density
+        lappend points [list $overdrive $density $point_ratio $point_gain]
+    }
+    return [dict create vt $vt points $points]
+}
+
+# Fits of every MOS run under the build folder, as a list of device,
+# corner, length, temperature and fit. The drain source carries -ID.
+proc bukref::fit::mos_tables {build} {
+    set mos_fits {}
+    foreach {device library vds lengths sweep_end} $bukref::kit::mos_units {
+        set vgs {}
+        for {set index 0} {$index <= round($sweep_end / $bukref::kit::mos_step)} {incr index} {
+            lappend vgs [expr {$index * $bukref::kit::mos_step}]
+        }
+        foreach corner $bukref::kit::mos_corners {
+            set columns [lindex [bukref::extract::mos_deck $device $corner] 1]
+            set tables {}
+            foreach temp $bukref::kit::mos_temps {
+                set path [file join $build ${device}_$corner [bukref::extract::mos_table $temp]]
+                lappend tables $path [bukref::ngspice::read_table $path $columns $vgs]
+            }
+            foreach length $lengths {current gm gds} $columns {
+                foreach temp $bukref::kit::mos_temps {path table} $tables {
+                    set id {}
+                    foreach value [dict get $table $current] {
+                        lappend id [expr {-$value}]
+                    }
+                    if {[catch {mos $vgs $id [dict get $table $gm] [dict get $table $gds] \
+                            $bukref::kit::mos_width $length $bukref::kit::overdrives} fit]} {
+                        error "$path: $device, L = $length um: $fit"
+                    }
+                    lappend mos_fits $device $corner $length $temp $fit
+                }
+            }
+        }
+    }
+    return $mos_fits
+}
+
 # Stops on a current that is not positive
 proc bukref::fit::positive {values what path} {
     foreach value $values {
@@ -288,7 +397,9 @@ proc bukref::fit::run {spec spec_path build out command} {
         }
     }
 
-    set text [kit_file $temps $vbe_fits $emission_fits $resistor_fits $strip_fits $leakages $command]
+    set mos_fits [mos_tables $build]
+
+    set text [kit_file $temps $vbe_fits $emission_fits $resistor_fits $strip_fits $leakages $command $mos_fits]
     bukref::spec::write_file $out $text
     return $out
 }
@@ -297,7 +408,7 @@ proc bukref::fit::run {spec spec_path build out command} {
 # Kit file
 # ------------------------------------------------------------------------------
 
-proc bukref::fit::kit_file {temps vbe_fits emission_fits resistor_fits strip_fits leakages command} {
+proc bukref::fit::kit_file {temps vbe_fits emission_fits resistor_fits strip_fits leakages command {mos_fits {}}} {
     set rule "# [string repeat - 78]"
     set lines {}
     lappend lines "# [string repeat = 78]"
@@ -415,6 +526,10 @@ proc bukref::fit::kit_file {temps vbe_fits emission_fits resistor_fits strip_fit
     }
     lappend lines ""
 
+    if {[llength $mos_fits] > 0} {
+        lappend lines {*}[mos_section $mos_fits $rule]
+    }
+
     # Worst of each kind
     lappend lines $rule
     lappend lines "# Worst residuals"
@@ -427,6 +542,63 @@ proc bukref::fit::kit_file {temps vbe_fits emission_fits resistor_fits strip_fit
     lassign $worst_resistor residual corner type
     lappend lines [format "worst resistor %9.3f ppm %-6s %s" [expr {$residual * 1e6}] $corner $type]
     return "[join $lines \n]\n"
+}
+
+# MOS section of the kit file, blank line last
+proc bukref::fit::mos_section {mos_fits rule} {
+    set lines {}
+    lappend lines $rule
+    lappend lines "# MOS units"
+    lappend lines $rule
+    lappend lines "# Generated with the rest of the file, from the mos runs. Each unit is one finger"
+    lappend lines [format "# of W = %g um at a fixed |VDS|, with source and bulk on the rail, and VGS is" \
+        $bukref::kit::mos_width]
+    lappend lines [format "# swept in %g mV steps at each corner and temperature. VT is the VGS at which" \
+        [expr {$bukref::kit::mos_step * 1e3}]]
+    lappend lines "# gm/ID falls fastest (the gm/ID method), as |VGS| in V. At VGS = VT + overdrive"
+    lappend lines "# the density is ID/(W/L) in A per square, gm/ID is in 1/V and the gain is gm/gds."
+    lappend lines "# Lengths are in um and temperatures in C."
+    lappend lines ""
+
+    lappend lines [format "#        %-13s %6s %6s" device w_um vds]
+    set fitted [dict create]
+    foreach {device corner length temp fit} $mos_fits {
+        dict set fitted $device 1
+    }
+    foreach {device library vds lengths sweep_end} $bukref::kit::mos_units {
+        if {[dict exists $fitted $device]} {
+            lappend lines [format "mos_unit %-13s %6.2f %6.2f" $device $bukref::kit::mos_width $vds]
+        }
+    }
+    lappend lines ""
+
+    lappend lines [format "#      %-13s %-6s %5s %5s %8s" device corner l_um temp vt]
+    set device_last ""
+    foreach {device corner length temp fit} $mos_fits {
+        if {$device_last ne "" && $device ne $device_last} {
+            lappend lines ""
+        }
+        set device_last $device
+        lappend lines [format "mos_vt %-13s %-6s %5.2f %5d %8.5f" $device $corner $length $temp [dict get $fit vt]]
+    }
+    lappend lines ""
+
+    lappend lines [format "#         %-13s %-6s %5s %5s %9s %11s %7s %8s" \
+        device corner l_um temp overdrive density gm_id gain]
+    set device_last ""
+    foreach {device corner length temp fit} $mos_fits {
+        if {$device_last ne "" && $device ne $device_last} {
+            lappend lines ""
+        }
+        set device_last $device
+        foreach point [dict get $fit points] {
+            lassign $point overdrive density gm_id gain
+            lappend lines [format "mos_point %-13s %-6s %5.2f %5d %9.2f %11.5e %7.3f %8.2f" \
+                $device $corner $length $temp $overdrive $density $gm_id $gain]
+        }
+    }
+    lappend lines ""
+    return $lines
 }
 
 proc bukref::fit::strips {} {

@@ -45,6 +45,21 @@ namespace eval bukref::kit {
     variable nmos_delvto    0.007
     variable nmos_factuo    0.005
 
+    # MOS units: device, corner library, |VDS| in V, lengths in um and the
+    # end of the |VGS| sweep in V. Each unit is one finger of mos_width.
+    variable mos_units {
+        sg13_hv_pmos  cornerMOShv.lib  1.0  {1 2 4 8 16 32}  1.6
+        sg13_hv_nmos  cornerMOShv.lib  1.0  {1 2 4 8 16 32}  1.6
+        sg13_lv_nmos  cornerMOSlv.lib  0.6  {1 2}    1.2
+    }
+    variable mos_width      10.0
+    variable mos_corners    {tt ss ff}
+    variable mos_temps      {-40 27 125}
+    variable mos_step       0.005
+
+    # Overdrives VGS - VT of the MOS tables, V
+    variable overdrives     {0.05 0.1 0.15 0.2 0.25 0.3 0.4}
+
     # Largest residual that a fit may leave
     variable voltage_residual 100e-6
     variable resistor_residual 100e-6
@@ -66,7 +81,8 @@ proc bukref::kit::paths {kit} {
     set models [file join $root libs.tech ngspice models]
     set spiceinit [file join $root libs.tech ngspice .spiceinit]
     foreach path [list $root $models $spiceinit \
-            [file join $models cornerHBT.lib] [file join $models cornerRES.lib]] {
+            [file join $models cornerHBT.lib] [file join $models cornerRES.lib] \
+            [file join $models cornerMOShv.lib] [file join $models cornerMOSlv.lib]] {
         if {![file exists $path]} {
             error "$path: not found"
         }
@@ -95,6 +111,7 @@ proc bukref::kit::temperatures {temp_range} {
 #   emission {corner {current {n0 n1 residual} ...} ...}
 #   leakage  {corner {values at temps}}
 #   strip    {type {corner {width body body_tc1 body_tc2 heads heads_tc1 heads_tc2}}}
+#   mos      the MOS tables of bukref::mos, when the file holds them
 
 proc bukref::kit::read {path} {
     if {![file isfile $path]} {
@@ -113,10 +130,15 @@ proc bukref::kit::read {path} {
     foreach command {T0 temps vbe emission leakage resistor strip worst} {
         $interp alias $command bukref::kit::record $command
     }
+    bukref::mos::start
+    bukref::mos::alias $interp
     try {
         bukref::spec::evaluate $interp $text $path
     } finally {
         interp delete $interp
+    }
+    if {[llength $bukref::mos::rows] > 0} {
+        dict set parsed mos [bukref::mos::section $path]
     }
 
     foreach key {T0 temps vbe emission leakage strip} {

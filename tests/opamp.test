@@ -1,0 +1,106 @@
+# ==============================================================================
+# opamp.test               Tests of the op-amp bench and its figures
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require bukref
+
+set runs [file join $root build test opamp]
+file delete -force $runs
+file mkdir $runs
+
+proc write {name text} {
+    set path [file join $::runs $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# ------------------------------------------------------------------------------
+# Figures of a log
+# ------------------------------------------------------------------------------
+
+set good "offset_mv = 1.3e-02\nvout_v = 1.2\ngm_pair_us = 16.9\ngain_db = 115.7\nugf_hz = 5.2e+05\nphase_deg = 53.5\n"
+
+test figures-1 {every figure of a log is read} -body {
+    dict get [bukref::opamp::bench_figures [write good.log $good]] ugf_hz
+} -result 5.2e+05
+
+test figures-2 {a log without the unity-gain frequency is refused} -body {
+    regsub {ugf_hz = \S+\n} $good {} text
+    bukref::opamp::bench_figures [write no_ugf.log $text]
+} -returnCodes error -match glob -result {*no_ugf.log: no figure ugf_hz}
+
+test figures-3 {a garbled figure is refused} -body {
+    regsub {gain_db = \S+} $good {gain_db = failed} text
+    bukref::opamp::bench_figures [write garbled.log $text]
+} -returnCodes error -match glob -result {*garbled.log: no figure gain_db}
+
+test figures-4 {a missing log is refused} -body {
+    bukref::opamp::bench_figures [file join $runs none.log]
+} -returnCodes error -match glob -result {couldn't open*}
+
+# ------------------------------------------------------------------------------
+# Against a second simulation and a hand calculation
+# ------------------------------------------------------------------------------
+# The bench runs the committed benches/opamp.sp on the committed netlist.
+# Its offset at tt and 27 C must match VB - VA of the whole block, where the
+# loop holds the same op-amp, and its unity-gain frequency must lie between
+# gm / (4 pi Cc), where the mirror pole has taken half of the pair's
+# current, and gm / (2 pi Cc). Cc is the MIM's area at the kit's 1.5 fF/um2.
+
+proc row {report corner temp} {
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $corner && [lindex $line 1] == $temp} {
+            return $line
+        }
+    }
+    error "$report: no row for $corner at $temp C"
+}
+
+set report [bukref::opamp::bench $root ihp-sg13g2 "tests/opamp.test"]
+lassign [row $report tt 27] - - offset vout gm gain ugf phase
+
+test bench-1 {the offset matches VB - VA of the whole block at tt and 27 C} -body {
+    set paths [bukref::kit::paths ihp-sg13g2]
+    set models [dict get $paths models]
+    set channel [open [file join $root benches tc.sp] r]
+    regexp -line {^\.nodeset .*$} [read $channel] guess
+    close $channel
+    set folder [file join $runs block]
+    file mkdir $folder
+    set deck [write block/block.sp [join [list "* bandgap operating point at tt and 27 C" \
+        ".lib [file join $models cornerMOShv.lib] mos_tt" ".lib [file join $models cornerRES.lib] res_typ" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" ".lib [file join $models cornerHBT.lib] hbt_typ" \
+        ".include [file join $root netlist bukref_bandgap.spice]" ".option reltol=1e-4 rshunt=1e12" $guess \
+        "Vdd vdd 0 3.3" "Xdut vdd vref 0 bukref_bandgap" ".control" "op" \
+        "let block_offset_mv = (v(xdut.b) - v(xdut.a)) * 1e3" "print block_offset_mv" ".endc" ".end"] \n]]
+    bukref::ngspice::run [list $deck] [dict get $paths spiceinit]
+    set channel [open [file rootname $deck].log r]
+    regexp -line {^block_offset_mv\s*=\s*(\S+)} [read $channel] -> block
+    close $channel
+    expr {abs($offset - $block) <= 0.2 * abs($block) + 2e-3}
+} -result 1
+
+test bench-2 {the unity-gain frequency lies between the two hand bounds} -body {
+    set channel [open [file join $root netlist bukref_bandgap.spice] r]
+    regexp -line {^XCC \S+ \S+ cap_cmim w=(\S+)u l=(\S+)u} [read $channel] -> width length
+    close $channel
+    set miller [expr {$width * $length * 1.5e-15}]
+    set high [expr {$gm * 1e-6 / (2.0 * acos(-1) * $miller)}]
+    list [expr {$ugf * 1e3 >= $high / 2.0}] [expr {$ugf * 1e3 <= $high}]
+} -result {1 1}
+
+test bench-3 {OUT sits at the design's VREF} -body {
+    expr {abs($vout - 1.2) < 1e-3}
+} -result 1
+
+cleanupTests

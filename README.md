@@ -18,6 +18,17 @@ The first block is `bukref_bandgap`, a 1.2 V reference on a 2.7 to 3.6 V supply 
 and npn junction voltage) are held in `signoff/bandgap.limits.toml`, which is copied from the
 project's locked specification and never edited here.
 
+The block is written by `bukref netlist` as `netlist/bukref_bandgap.spice`, a hierarchy of the
+cells below. Every device is a kit device.
+
+| Cell | Contents |
+|---|---|
+| `bukref_qarray`     | the 1:8 npn pair (section 1.1) |
+| `bukref_rppd_array` | R1, Ra, Rb, Rs and Rp as rppd strips, a dummy strip at each end |
+| `bukref_rsil_row`   | R2 as rsil strips, a dummy strip at each end |
+| `bukref_opamp`      | folded-cascode op-amp with a PMOS input pair, NMOS driver and PMOS load, Miller capacitor, PTAT bias from its own 1:8 npn pair and the bias start-up |
+| `bukref_startup`    | core start-up, which injects current into B while VREF is below an NMOS threshold |
+
 The ports of the bandgap are listed below.
 
 | Port | Direction | Description |
@@ -58,8 +69,8 @@ The steps follow one order, and no step reads a file that a later one writes.
 |---|---|---|---|
 | 1 Kit runs    | `bukref extract`  | `build/extract/`           | runs |
 | 2 Fits        | `bukref fit`      | `build/kit/sg13g2.tcl`, copied to `kit/` | runs |
-| 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, M in `spec/bandgap.tcl` | runs |
-| 4 Netlist     | `bukref netlist`  | `netlist/`, `benches/`     | not built yet |
+| 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, `build/size/opamp.tcl`, M in `spec/bandgap.tcl` | runs |
+| 4 Netlist     | `bukref netlist`  | `build/netlist/`, `build/benches/`, copied to `netlist/`, `benches/` | runs |
 | 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array |
 | 6 Views       | `bukref views`    | `lef/`, `va/`              | not built yet |
 | 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
@@ -67,7 +78,10 @@ The steps follow one order, and no step reads a file that a later one writes.
 
 The kit runs characterise a unit npn13G2 (VBE at twelve currents from 10 nA to 20 uA and at a
 PTAT current), an 8:1 pair (dVBE at the same currents) and strips of rsil, rppd and rhigh, from -40
-to 125 C in 5 C steps, at every HBT and RES corner of the kit. The fits write eta, Vg0, c2, n(T),
+to 125 C in 5 C steps, at every HBT and RES corner of the kit. They also sweep the gate of a 10 um
+sg13_hv_pmos, sg13_hv_nmos and sg13_lv_nmos finger of several lengths at -40, 27 and 125 C and the
+tt, ss and ff MOS corners, from which the fits tabulate VT, current density, gm/ID and gm/gds
+against overdrive. The fits write eta, Vg0, c2, n(T),
 the collector-substrate leakage of a unit and the resistor TCs to `build/kit/sg13g2.tcl`, and
 sign-off compares that file with the committed `kit/sg13g2.tcl`, which the sizing reads.
 
@@ -78,9 +92,20 @@ core with an ideal op-amp. `make explore`, which CI does not run, sizes and simu
 of resistor types at the nine HBT and RES corner pairs and records its choice in
 `doc/explore.rst` and `spec/bandgap.tcl`. The sizing results are described in `doc/sizing.rst`.
 
+The sizing then chooses every device of the op-amp, its bias and the start-up from the MOS
+tables (`build/size/opamp.tcl`), and the netlist step writes the block, the tc and line benches
+and the sizing's predicted VREF(T) (`benches/tc_predicted.txt`). The tc bench sweeps temperature
+outward from 27 C in two halves in steps of at most 15 C, and `bukref measure tc`, its post
+script in sign-off, prints vref_27c, tc_box_ppm, the temperatures of Vmax and Vmin,
+model_err_mv and regulation_misses. `benches/tc_datasheet.sp` is the same bench in steps of at
+most 5 C, which CI does not run. `make opamp` runs the op-amp's own open-loop bench at the three
+corners and three temperatures, outside sign-off. The op-amp and the tc bench are described in
+`doc/sizing.rst`.
+
 The layout step also writes the array's schematic into `build/netlist/`, and sign-off compares it
-with the committed `netlist/bukref_qarray.spice`. After a deliberate change, `make commit-views`
-copies the rebuilt kit file and netlist over the committed ones.
+with the committed `netlist/bukref_qarray.spice`, as it compares the committed block netlist and
+benches with the ones just written. After a deliberate change, `make commit-views` copies the
+rebuilt kit file, netlists and benches over the committed ones.
 
 ## 3 Tools
 
@@ -89,6 +114,7 @@ bukref needs the tools below on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ih
 | Tool | Use |
 |---|---|
 | Tcl 8.6 with tcllib | the tool itself and its tests |
+| Python 3 with NumPy | the independent box-method evaluation in the tests |
 | ngspice | kit characterisation and benches |
 | Magic | leaf cells, tiling and GDS |
 | KLayout | the kit's DRC deck and the project's own rule scripts |
@@ -101,8 +127,11 @@ block is not signed off.
 
 ## 4 Status
 
-The kit runs, fits, theory code and sizing are built. The npn array is built and its drc, lvs and
-pex pass in sign-off. Every other part of the specification, and every specification row, stands in
-`signoff/pending` until it is built and met.
+The kit runs, fits, theory code, sizing, the transistor-level netlist and the tc and line benches
+are built. The rows of the tc and line benches are measured on the schematic at every corner and
+over 40 mismatch samples, and stand in `signoff/pending` until the layout of the block is
+extracted. The npn array is built and its drc, lvs and pex pass in sign-off. Every other part of
+the specification, and every other specification row, stands in `signoff/pending` until it is
+built and met.
 The findings of the plan's design review and the cases of its second review are tracked in
 `doc/design_review.rst`.
