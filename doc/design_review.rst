@@ -8,13 +8,16 @@ bukref design review
 
 The plan of the first release was examined against its requirements before any design work, as
 "Design review of the first-release plan" records. Each of its eleven findings changed the plan, and
-each is tied here to the test or sign-off run that catches it. Section numbers in the tables refer to
+each is tied here to the test or sign-off run that catches it. The two findings of the review of
+the changed plan are tied in section 3. Section numbers in the tables refer to
 "bukref architecture".
 
 The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
-the theory code with its reproduction tests, the sizing, and the npn array (leaf cells, the tiler in Magic and
-the tiler tests). The drc, lvs and pex checks of the npn array pass in sign-off. Every other test
-and run below comes with a later part.
+the theory code with its reproduction tests, the sizing, the npn array (leaf cells, the tiler in
+Magic and the tiler tests), and the block at transistor level with its tc and line benches. The
+drc, lvs and pex checks of the npn array pass in sign-off. Figures of rows below are those that
+``signoff run signoff/bandgap.toml`` measured on the schematic on the tree of this text, as
+``doc/sizing.rst`` section 11 lists them. Every other test and run below comes with a later part.
 
 1 Findings of the first review
 ==============================
@@ -36,23 +39,23 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - high
      - Full VREF expression in the sizing, Rp current of about 5 uA in the budget (section 2.2).
      - The sizing checks its model against an ngspice run of the sized core with an ideal op-amp
-       and stops above 1 mV (0.031 mV in the run of ``bin/bukref size``). Row idd_3v3 at fast and
-       125 C is pending until the bandgap netlist and benches (tc, line, psrr, startup).
+       and stops above 1 mV (0.020 mV in the run of ``bin/bukref size``). Row idd_3v3 is met on the
+       schematic, worst 47.0 uA at fast and 125 C, and waits for the extracted layout.
    * - 2
      - The kit npn13G2 is not an ideal Meijer device, and one eta for all currents stops the fit.
      - high
      - Fits per current density, n(T) from an 8:1 pair, dVBE curvature (sections 3.2 and 2.5).
      - Fits at every current of the grid and every HBT corner stop the tool above 100 uV, and
        ``make test`` runs them. The largest residual is 45 uV (dVBE at 20 uA, hbt wcs, in
-       kit/sg13g2.tcl). Row prediction (at most 3 mV) is pending until sizing and the bandgap
-       netlist and benches.
+       kit/sg13g2.tcl). Row prediction (at most 3 mV) is met on the schematic with 0.16 mV at tt,
+       and waits for the extracted layout.
    * - 3
      - Steps read files that later steps write, and CI made two sign-off passes.
      - high
      - No step reads a later one, one sign-off pass in CI (section 1).
      - ``.ci/run`` on a clean clone runs the steps once, in order. The Makefile follows the step
-       order. The kit runs, fits, sizing, layout and sign-off steps exist today. The others come
-       with the bandgap netlist and benches, and the views.
+       order. The kit runs, fits, sizing, netlist, layout and sign-off steps exist today. The views
+       and the datasheet come later.
    * - 4
      - A flipped sign of beta2 could not fail either reproduction case.
      - high
@@ -64,14 +67,17 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - high
      - Full sensitivity, M chosen for the bow plus 3.2 sigma at most 40 ppm/C (section 2.6).
      - The sizing picks the least M whose predicted bow plus 3.2 sigma of TC is at most
-       40 ppm/C (M = 63, 39.1 ppm/C, in the run of ``bin/bukref size``). Rows tc_box_mc and
-       vref_sigma are pending until the bandgap netlist and benches.
+       40 ppm/C (M = 54, 38.9 ppm/C, in the run of ``bin/bukref size``). Rows tc_box_mc (worst
+       31.2 ppm/C) and vref_sigma (7.85 mV) are met on the schematic over 40 samples, and wait for
+       the extracted layout.
    * - 6
      - Swapped R1 and R2 types left vref_27c passing.
      - high
      - Swap planted in the netlist writer and the tiler with the drawn geometry kept (section 4).
-     - The two [[fault]] entries for the swap. Pending until the bandgap netlist and benches
-       (writer) and resistor strips (tiler).
+     - The patch tests/faults/swapped_types.patch to the netlist writer and the [[fault]] entries
+       swapped_types_vref and swapped_types_tc. Sign-off catches both on the schematic: VREF goes
+       to 1.524 to 1.556 V and the box TC to 1374 to 1426 ppm/C. The tiler's half comes with the
+       resistor strips.
    * - 7
      - A deleted ring around the npn array was not caught.
      - high
@@ -82,30 +88,33 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - sigma(VREF) came to about 10.5 mV at M = 16.
      - medium
      - Load mirror and resistor ratios budgeted with the full gain (section 2.6).
-     - The sizing predicts sigma(VREF) with the full gain (6.79 mV in the run of
-       ``bin/bukref size``, resistor ratios not included). Row vref_sigma is pending until op-amp
-       and start-up and the bandgap netlist and benches.
+     - The sizing predicts sigma(VREF) with the offset gain 1/beta and the resistor ratios
+       (8.50 mV in the run of ``bin/bukref size``). Row vref_sigma is met on the schematic with
+       7.85 mV over 40 samples, and waits for the extracted layout.
    * - 9
      - Offset drift of a fixed output stage cost about 7 ppm/C.
      - medium
      - Tail and output-stage currents track the core current (section 2.3).
-     - Rows tc_box_typ and tc_box_stretch. Pending until op-amp and start-up and the bandgap
-       netlist and benches.
+     - Rows tc_box_typ and tc_box_stretch, both met on the schematic with 3.63 ppm/C at tt. The
+       tail and the output-stage load follow a PTAT bias of their own, and the folded-cascode first
+       stage holds the systematic offset at or below 0.05 mV at every corner and temperature of
+       the op-amp bench.
    * - 10
      - The loop factor was overstated about 3.4 times.
      - medium
      - Loop factor from VT/I of the group, gain and crossover set from it (sections 2.1 and 2.3).
-     - Rows line_reg and psrr_1k. Pending until op-amp and start-up and the bandgap netlist and
-       benches.
+     - Row line_reg is met on the schematic, worst 0.54 mV at fast and -40 C, with an open-loop
+       gain of 99 to 116 dB in the op-amp bench. Row psrr_1k is pending until the psrr bench.
    * - 11
      - Nothing held sg13_lv_nmos to its 1.32 V rating.
      - medium
      - The start-up bench prints lv_vmax (section 2.3).
      - Row lv_mos, startup.lv_vmax at most 1.32 V at -40, 27 and 125 C. Written in the sign-off
-       configuration. Pending until the startup bench exists (bandgap netlist and benches).
+       configuration. No sg13_lv_nmos is used in this netlist. Pending until the startup bench
+       exists.
 
-The [[fault]] entry of finding 4 is in the sign-off configuration. The entries of finding 6 are
-added with the netlist writer and the tiler. Note that the npn array cannot carry the fault of
+The [[fault]] entries of findings 4 and 6 are in the sign-off configuration. The tiler's half of
+finding 6 comes with the resistor strips. Note that the npn array cannot carry the fault of
 finding 7. Its kit cell has its own substrate ring, and the array's leaf cells tie that ring to VSS
 with a substrate contact. The planted deletion therefore belongs to the ring of an op-amp group,
 which comes with the guard rings and the own LU.b script.
@@ -152,3 +161,44 @@ vref_final_mc  startup.vref_final  1.17 to 1.23 V   each of the 40 mismatch samp
 phase_margin   stab.pm_deg         at least 45 deg  VREF loaded by 0 and by 100 pF, at -40, 27
                                                     and 125 C, every corner
 =============  ==================  ===============  ===========================================
+
+3 Review of the changed plan
+============================
+
+The review of the changed plan in "Design review of the first-release plan" gave the two findings
+below. The table gives what the run or test that covers each one showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and what it showed
+   * - 12
+     - The offset gain is 1/beta, 13 to 20, not s (rho + 1/ln 8), so a 0.6 mV op-amp sigma gives
+       8 to 12 mV on VREF.
+     - high
+     - beta from the network solve, confirmed by an offset step; op-amp sigma near 0.5 mV;
+       systematic offset below 0.15 mV (sections 2.1, 2.3 and 2.6).
+     - The sizing gives 1/beta = 13.08 from its network solve, and the 1 mV offset step of its
+       ngspice check gives 13.04, 0.3 % apart against the 5 % gate (``bin/bukref size``, tests in
+       size.test). The op-amp step sizes the input pair, sinks and top mirror for 0.38 mV at the
+       input. On the schematic VB - VA has a sigma of 0.32 mV over the 40 samples, sigma(VREF) is
+       7.85 mV (row vref_sigma), and row prediction is met with 0.16 mV. The op-amp bench gives a
+       systematic offset of at most 0.05 mV (``make opamp``, doc/sizing.rst section 10).
+   * - 13
+     - A load that tracks I leaves the driver's current moving 1.7 times, which costs 7 to
+       11 ppm/C, and the supply current at fast and 125 C is about 42 uA.
+     - high
+     - First stage of at least 66 dB or a replica-fed mirror; load set at the cold worst corner;
+       supply current budgeted from it (sections 2.3 and 2.6).
+     - The first stage is a folded cascode, and the op-amp's gain is 99 to 116 dB with a
+       systematic offset of 0.004 to 0.05 mV over the three corners and -40, 27 and 125 C. The
+       load is 4.269 times I, set at -40 C, hbt wcs and res bcs. Row tc_box_typ is met with
+       3.63 ppm/C and tc_box_mc with 31.2 ppm/C. The supply current at fast and 125 C is
+       47.0 uA (row idd_3v3), 6.3 uA above the sizing's 40.7 uA, because the bias, its start-up
+       and the cascode gate diodes draw more than the 6 uA allowance.
+

@@ -344,8 +344,14 @@ unit is I/8 at 27 C. It has its own start-up, a PMOS that injects into the NMOS 
 current into B through a weak NMOS while VREF is below the threshold of an NMOS sense device, and
 is off at the operating point. An earlier form that biased the op-amp from replicas of the core's
 own npn groups held a second stable state with VREF between 0.5 and 0.87 V from 1.8 to 3.35 V of
-supply at ff (one ngspice DC sweep of the supply from 0 V, run once by hand), because the output
+supply at ff (one ngspice DC sweep of the supply from 0 V, run once outside the tool), because the output
 stage then starves with the core, so the bias was made independent of the core.
+
+Both start-ups are off at the operating point. Operating points of the committed netlist at the
+three corners and at -40 and 125 C, run once outside the tool, gave at most 5e-18 A through the
+core's injector and 2.0 pA through the bias injector (ff, 125 C), against the plan's 1 nA.
+``tests/opamp.test`` holds both below 1 nA at tt and 27 C. Whether the core's start-up releases
+only past a 3 sigma offset of the op-amp is shown by the startup bench of a later step.
 
 The groups and their rules are given below. Currents are at 27 C, in units of I/8 = 0.6875 uA.
 
@@ -465,4 +471,78 @@ and -40 C comes from the pole of the top mirror's gates, whose area the input si
 ``tests/opamp.test`` compares the offset at tt and 27 C with VB - VA of the whole block, and the
 unity-gain frequency with gm / (2 pi Cc) and half of it, where the mirror pole has taken half of
 the pair's current.
+
+11 The block on its schematic
+=============================
+
+``signoff run signoff/bandgap.toml`` on the tree of this text measures the rows of the tc and line
+benches on ``netlist/bukref_bandgap.spice`` at tt, slow and fast and over 40 mismatch samples at
+tt. The tc bench sweeps from 27 C out to 125 C in steps of 14 C and down to -40 C in steps of
+13.4 C, and its post script ``bin/bukref measure tc`` prints the figures. The line bench sweeps
+the supply from 2.7 to 3.6 V in steps of 0.1 V at -40, 27 and 125 C. Every row below is met on
+the schematic. Each still stands in ``signoff/pending``, because its item after extraction waits
+for the layout of the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+   * - vref_27c
+     - 1.17 to 1.23 V
+     - 1.1951 to 1.2067 V over the corners (fast, slow)
+   * - tc_box_typ
+     - 15 ppm/C
+     - 3.63 ppm/C at tt
+   * - tc_box
+     - 40 ppm/C
+     - 24.2 ppm/C at slow
+   * - prediction
+     - 3 mV
+     - 0.16 mV at tt
+   * - line_reg
+     - 2 mV
+     - 0.54 mV at fast and -40 C
+   * - idd_3v3
+     - 50 uA
+     - 47.0 uA at fast and 125 C
+   * - vref_27c_mc
+     - 1.17 to 1.23 V
+     - 1.1881 to 1.2156 V
+   * - vref_sigma
+     - 12 mV
+     - 7.85 mV
+   * - tc_box_mc
+     - 40 ppm/C
+     - 31.2 ppm/C (sample 6)
+   * - line_reg_mc
+     - 2 mV
+     - 0.67 mV (sample 25)
+   * - idd_3v3_mc
+     - 50 uA
+     - 36.7 uA (sample 10)
+   * - tc_regulation, tc_regulation_mc
+     - no point out of regulation
+     - none at any corner or sample
+   * - tc_box_stretch
+     - 5 ppm/C, stretch
+     - 3.63 ppm/C at tt
+
+The supply current at fast and 125 C has 3.0 uA of margin, against the 40.7 uA that section 5
+predicts, because the bias, its start-up and the cascode gate diodes draw 6.3 uA more than the
+6 uA allowance. The sigma of VREF is 7.85 mV against the 8.50 mV target, and the input offset of
+the op-amp, taken as VB - VA at 27 C in each sample of the same run, has a sigma of 0.32 mV
+against the 0.38 mV that section 9 predicts, and no sample is beyond 1 mV.
+
+A DC sweep of this loop needed three measures before every sample converged in seconds. At
+ngspice's default reltol VREF was only settled to about 1 mV: runs of the same sample that
+differed only in their options gave 27 C values up to 4.5 mV apart. Some mismatch samples, and ff
+at 125 C and 2.7 V, sat for minutes or for good in gmin stepping, after the kit's HBT model reported
+a NaN in its self-heating. The benches therefore set reltol to 1e-4, put a 1 Tohm shunt on every
+node and give the core's six nets the sizing model's voltages as a first guess. A point that still
+lands in a wrong state counts in regulation_misses, which the rows tc_regulation and
+tc_regulation_mc hold to zero. The check holds VA - VB within 1 mV of its own value at 27 C, and
+that value within 5 mV, because the op-amp's mismatch offset alone put VA - VB beyond 1 mV in 10
+of 40 regulated samples of the first run.
 

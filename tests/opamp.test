@@ -82,13 +82,28 @@ test bench-1 {the offset matches VB - VA of the whole block at tt and 27 C} -bod
         ".lib [file join $models cornerCAP.lib] cap_typ" ".lib [file join $models cornerHBT.lib] hbt_typ" \
         ".include [file join $root netlist bukref_bandgap.spice]" ".option reltol=1e-4 rshunt=1e12" $guess \
         "Vdd vdd 0 3.3" "Xdut vdd vref 0 bukref_bandgap" ".control" "op" \
-        "let block_offset_mv = (v(xdut.b) - v(xdut.a)) * 1e3" "print block_offset_mv" ".endc" ".end"] \n]]
+        "let block_offset_mv = (v(xdut.b) - v(xdut.a)) * 1e3" \
+        "let core_injection = @n.xdut.x5.xmsi.nsg13_hv_nmos\[ids\]" \
+        "let bias_injection = @n.xdut.x4.xmbi.nsg13_hv_pmos\[ids\]" \
+        "print block_offset_mv core_injection bias_injection" ".endc" ".end"] \n]]
     bukref::ngspice::run [list $deck] [dict get $paths spiceinit]
     set channel [open [file rootname $deck].log r]
-    regexp -line {^block_offset_mv\s*=\s*(\S+)} [read $channel] -> block
+    set ::block_log [read $channel]
     close $channel
+    regexp -line {^block_offset_mv\s*=\s*(\S+)} $::block_log -> block
     expr {abs($offset - $block) <= 0.2 * abs($block) + 2e-3}
 } -result 1
+
+test startup-1 {both start-up injectors leak below 1 nA at the operating point} -body {
+    set found {}
+    foreach name {core_injection bias_injection} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $::block_log -> value]} {
+            error "no figure $name in the block's log"
+        }
+        lappend found [expr {abs($value) < 1e-9}]
+    }
+    set found
+} -result {1 1}
 
 test bench-2 {the unity-gain frequency lies between the two hand bounds} -body {
     set channel [open [file join $root netlist bukref_bandgap.spice] r]

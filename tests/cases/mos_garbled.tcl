@@ -1,8 +1,8 @@
 # ==============================================================================
 # mos_garbled.tcl          MOS fragment with a garbled number
 # ==============================================================================
-# Written by hand with round values, so that the interpolation can be
-# checked by eye. The T0 line is read and skipped.
+# Round values, so that the interpolation can be worked out on paper.
+# The T0 line is read and skipped.
 
 T0    300.15
 
