@@ -529,6 +529,11 @@ for the layout of the block.
      - 5 ppm/C, stretch
      - 3.63 ppm/C at tt
 
+The datasheet form of the bench, ``benches/tc_datasheet.sp`` with steps of 4.9 C up and
+4.1875 C down, was run once at tt outside CI with the same post script and gave 3.76 ppm/C, with
+VREF highest at 22.8 C and lowest at 105.4 C, where the sign-off form's coarser grid gives
+3.63 ppm/C.
+
 The supply current at fast and 125 C has 3.0 uA of margin, against the 40.7 uA that section 5
 predicts, because the bias, its start-up and the cascode gate diodes draw 6.3 uA more than the
 6 uA allowance. The sigma of VREF is 7.85 mV against the 8.50 mV target, and the input offset of

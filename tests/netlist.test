@@ -166,8 +166,8 @@ test half-2 {the cold half runs in steps of 13.4 C to exactly -40 C} -body {
     bukref::netlist::half -40 15
 } -result -13.4
 
-test half-3 {the datasheet form stays at or below 5 C a step} -body {
-    list [bukref::netlist::half 125 5] [expr {abs([bukref::netlist::half -40 5]) <= 5.0}]
-} -result {4.9 1}
+test half-3 {the datasheet form takes 4.9 C up and 4.1875 C down, where 67/14 C is no short decimal} -body {
+    list [bukref::netlist::half 125 5] [bukref::netlist::half -40 5]
+} -result {4.9 -4.1875}
 
 cleanupTests

@@ -213,11 +213,18 @@ proc bukref::netlist::bench_head {name text command nets} {
     return $lines
 }
 
-# Steps of at most step C from 27 C out to one end
+# Steps of at most step C from 27 C out to one end. ngspice drops the end
+# of a sweep whose step is a long fraction (67/14 C stopped at -35.2 C), so
+# the step count is raised until the step has at most four decimals.
 proc bukref::netlist::half {end step} {
     set span [expr {$end - 27.0}]
-    set count [expr {int(ceil(abs($span) / $step - 1e-9))}]
-    return [expr {$span / $count}]
+    for {set count [expr {int(ceil(abs($span) / $step - 1e-9))}]} {$count < 1000} {incr count} {
+        set scaled [expr {$span / $count * 1e4}]
+        if {abs($scaled - round($scaled)) < 1e-6} {
+            return [expr {round($scaled) / 1e4}]
+        }
+    }
+    error "no step of at most $step C with four decimals reaches $end C"
 }
 
 # The tc bench sweeps outward from 27 C in two halves, so that each half
