@@ -86,6 +86,14 @@ test load-2 {a load ratio that leaves the driver no current is refused} -body {
 # Reading the sizing
 # ------------------------------------------------------------------------------
 
+test kit-1 {a kit file without MOS tables is refused} -body {
+    set channel [open [file join $root kit sg13g2.tcl] r]
+    set text [read $channel]
+    close $channel
+    regsub -all -line {^mos_.*$} $text {} text
+    bukref::opamp::run [write no_mos.tcl $text] [case sized_bandgap.tcl] 50.0 [file join $runs unused.tcl] test
+} -returnCodes error -match glob -result {*no_mos.tcl: no MOS tables; run bin/bukref extract and bin/bukref fit}
+
 test sized-1 {a missing sizing result is refused} -body {
     bukref::opamp::read_sized [file join $runs none.tcl]
 } -returnCodes error -match glob -result {*none.tcl: no sizing result; run bin/bukref size first}

@@ -52,7 +52,7 @@ test figures-4 {a missing log is refused} -body {
 # Its offset at tt and 27 C must match VB - VA of the whole block, where the
 # loop holds the same op-amp, and its unity-gain frequency must lie between
 # gm / (4 pi Cc), where the mirror pole has taken half of the pair's
-# current, and gm / (2 pi Cc). Cc is the MIM's area at the kit's 1.5 fF/um2.
+# current, and gm / (2 pi Cc). Cc is the MIM's area at the kit's area capacitance.
 
 proc row {report corner temp} {
     set channel [open $report r]
@@ -109,7 +109,7 @@ test bench-2 {the unity-gain frequency lies between the two hand bounds} -body {
     set channel [open [file join $root netlist bukref_bandgap.spice] r]
     regexp -line {^XCC \S+ \S+ cap_cmim w=(\S+)u l=(\S+)u} [read $channel] -> width length
     close $channel
-    set miller [expr {$width * $length * 1.5e-15}]
+    set miller [expr {$width * $length * $bukref::opamp::mim_density}]
     set high [expr {$gm * 1e-6 / (2.0 * acos(-1) * $miller)}]
     list [expr {$ugf * 1e3 >= $high / 2.0}] [expr {$ugf * 1e3 <= $high}]
 } -result {1 1}

@@ -28,8 +28,10 @@ namespace eval bukref::opamp {
         injector_c {0.50  10}
     }
 
-    # Largest finger width of the kit's MOS models, um
+    # Largest finger width of the kit's MOS models, um, and the area
+    # capacitance of cap_cmim (cap_carea of the kit's capacitor cards), F/um2
     variable finger_limit 10.0
+    variable mim_density  1.5e-15
 
     # Bias current over the branch current I, the finger count of the sense
     # mirror of the bias start-up, and the crossover target of the loop, Hz
@@ -165,6 +167,7 @@ proc bukref::opamp::size {kit sized} {
     variable sense_fingers
     variable crossover
     variable weak
+    variable mim_density
     set current [dict get $sized core_current]
     set unit [expr {$bias_fraction * $current}]
     set T0 [dict get $kit T0]
@@ -216,7 +219,7 @@ proc bukref::opamp::size {kit sized} {
     }
     set beta [expr {1.0 / [dict get $sized inverse_beta]}]
     set miller [expr {$beta * $gm1 / (2.0 * acos(-1) * $crossover)}]
-    set side [expr {ceil(sqrt($miller / 1.5e-15) * 10.0) / 10.0}]
+    set side [expr {ceil(sqrt($miller / $mim_density) * 10.0) / 10.0}]
     set gm_driver [expr {[bukref::mos::gm_id $kit sg13_hv_nmos tt [rule driver length] 27 [rule driver overdrive]] * $driver_current}]
     lassign [bukref::size::strips $kit rppd typ [expr {1.0 / $gm_driver}] [dict get $sized strip_length]] zero_count zero_length
 
@@ -321,6 +324,9 @@ proc bukref::opamp::read_sized {path} {
 
 proc bukref::opamp::run {kit_path sized_path strip_length out command} {
     set kit [bukref::kit::read $kit_path]
+    if {![dict exists $kit mos]} {
+        error "$kit_path: no MOS tables; run bin/bukref extract and bin/bukref fit"
+    }
     set sized [read_sized $sized_path]
     dict set sized strip_length $strip_length
     set result [size $kit $sized]

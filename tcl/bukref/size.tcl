@@ -624,18 +624,23 @@ proc bukref::size::core_deck {design temp_range table} {
     return "[join $lines \n]\n"
 }
 
+# Voltages of the core's nets VREF, T, A, B, E1 and E2 in the model
+proc bukref::size::nets {design temp} {
+    set point [point $design $temp]
+    dict with point {}
+    return [dict create VREF $vref T $top \
+        A [expr {$vbe1 + $current * [value $design R1 $temp]}] \
+        B [expr {$vbe2 + $current * [value $design R2 $temp]}] \
+        E1 $vbe1 E2 $vbe2]
+}
+
 # VREF at one temperature with 0 and 1 mV of input offset. The ideal op-amp
 # also holds a state with VREF below zero, so the operating point is started
 # from the model's own.
 proc bukref::size::offset_deck {design temp table} {
-    set point [point $design $temp]
-    dict with point {}
-    set nodes [dict create vref $vref t $top e1 $vbe1 e2 $vbe2 \
-        a [expr {$vbe1 + $current * [value $design R1 $temp]}] \
-        b [expr {$vbe2 + $current * [value $design R2 $temp]}]]
     set nodeset ".nodeset"
-    dict for {node voltage} $nodes {
-        append nodeset [format " v(%s)=%.6f" $node $voltage]
+    dict for {node voltage} [nets $design $temp] {
+        append nodeset [format " v(%s)=%.6f" [string tolower $node] $voltage]
     }
     set lines [concat [deck_head $design "Offset step of the sized core with an ideal op-amp"] \
         [core_netlist $design] [list ".temp [format %g $temp]" $nodeset] \
@@ -1144,14 +1149,8 @@ proc bukref::size::result_file {design spec values command} {
         $load_ratio $load_temp $load_corner]
 
     # Nets of the core at 27 C, a first guess for the benches' operating points
-    set point [point $design $t0]
-    set current [dict get $point current]
-    set nets [list VREF [dict get $point vref] T [dict get $point top] \
-        A [expr {[dict get $point vbe1] + $current * [value $design R1 $t0]}] \
-        B [expr {[dict get $point vbe2] + $current * [value $design R2 $t0]}] \
-        E1 [dict get $point vbe1] E2 [dict get $point vbe2]]
     set words {}
-    foreach {net volts} $nets {
+    dict for {net volts} [nets $design $t0] {
         lappend words $net [format %.4f $volts]
     }
     lappend lines [format "set %-18s {%s}  ;# V, model at 27 C" core_nets $words]
