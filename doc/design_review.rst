@@ -14,10 +14,11 @@ the changed plan are tied in section 3. Section numbers in the tables refer to
 
 The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
 the theory code with its reproduction tests, the sizing, the npn array (leaf cells, the tiler in
-Magic and the tiler tests), and the block at transistor level with its tc and line benches. The
-drc, lvs and pex checks of the npn array pass in sign-off. Figures of rows below are those that
-``signoff run signoff/bandgap.toml`` measured on the schematic on the tree of this text, as
-``doc/sizing.rst`` section 11 lists them. Every other test and run below comes with a later part.
+Magic and the tiler tests), and the block at transistor level with its tc, line, startup,
+release, psrr and stab benches. The drc, lvs and pex checks of the npn array pass in sign-off.
+Figures of rows below are those that ``signoff run signoff/bandgap.toml`` measured on the
+schematic on the tree of this text, as ``doc/sizing.rst`` sections 11 and 12 list them. Every
+other test and run below comes with a later part.
 
 1 Findings of the first review
 ==============================
@@ -104,14 +105,17 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - medium
      - Loop factor from VT/I of the group, gain and crossover set from it (sections 2.1 and 2.3).
      - Row line_reg is met on the schematic, worst 0.54 mV at fast and -40 C, with an open-loop
-       gain of 99 to 116 dB in the op-amp bench. Row psrr_1k is pending until the psrr bench.
+       gain of 99 to 116 dB in the op-amp bench. Row psrr_1k is met on the schematic with
+       52.8 dB at fast and 27 C, and psrr_1k_mc with 61.6 dB. The loop crosses 0 dB at 38 to
+       66 kHz, and its gain at 1 kHz is 32.0 to 36.5 dB in the stab bench.
    * - 11
      - Nothing held sg13_lv_nmos to its 1.32 V rating.
      - medium
      - The start-up bench prints lv_vmax (section 2.3).
-     - Row lv_mos, startup.lv_vmax at most 1.32 V at -40, 27 and 125 C. Written in the sign-off
-       configuration. No sg13_lv_nmos is used in this netlist. Pending until the startup bench
-       exists.
+     - Row lv_mos, startup.lv_vmax at most 1.32 V at -40, 27 and 125 C. The startup bench
+       records every terminal pair of every sg13_lv_nmos that the netlist holds, and this
+       netlist holds none, so lv_vmax is 0 V and the post script says so. A netlist test with an
+       lv NMOS checks that its six pairs are recorded.
 
 The [[fault]] entries of findings 4 and 6 are in the sign-off configuration. The tiler's half of
 finding 6 comes with the resistor strips. Note that the npn array cannot carry the fault of
@@ -123,7 +127,8 @@ which comes with the guard rings and the own LU.b script.
 ===========================
 
 A second reading of the plan and the specification found the two cases below. Both are entered
-because they hold for the plan as written. Neither has been simulated here yet.
+because they hold for the plan as written. Section 2.4 gives what the benches that now cover them
+showed.
 
 2.1 Case A, a reference that never starts
 -----------------------------------------
@@ -132,10 +137,9 @@ If VREF stays near 0 V after the supply ramp, t_settle_us is near 0 and npn_vmax
 low, so every start-up row passes. An adverse op-amp offset of 3 sigma (about 1.8 mV with
 Ra = 9 kohm) can hold the core off until I1 - I2 exceeds about 0.2 uA. A start-up circuit that
 releases too early then lets the core fall back, and the start-up bench of the plan runs no mismatch.
-The startup bench will print vref_final, the value of VREF at the end of the run, and two rows now
-hold it. The start-up circuit must release only once the core current difference is past the worst
-case of the offset. Neither the bench nor the circuit is built yet, so both rows fail and stand in
-signoff/pending until the startup bench exists.
+The startup bench prints vref_final, the value of VREF at the end of the run, and two rows hold
+it. The start-up circuit must release only once the core current difference is past the worst
+case of the offset, which the release bench and its row startup_release test.
 
 2.2 Case B, loop stability under load
 -------------------------------------
@@ -144,23 +148,54 @@ No binding row covers the stability of the loop, and the plan states no capaciti
 DC sweeps and an AC run at 1 kHz can look normal on an unstable loop. With 1 nF on VREF and a driver
 of about 0.3 mS, the output pole sits near 48 kHz and the phase margin near 16 degrees.
 The allowed load on VREF is now 0 to 100 pF, and the datasheet will print it. The row phase_margin
-holds the phase margin at 45 degrees or more at both ends of that range. A stability bench measures
-it and comes with the bandgap netlist and benches. It is not built yet, and the row stands in
-signoff/pending until then.
+holds the phase margin at 45 degrees or more at both ends of that range, and the stab bench
+measures it.
 
 2.3 Added rows
 --------------
 
 The table below lists the rows that the two cases add to the project's sign-off configuration.
 
-=============  ==================  ===============  ===========================================
-Row            Figure              Limit            Conditions
-=============  ==================  ===============  ===========================================
-vref_final     startup.vref_final  1.17 to 1.23 V   -40, 27 and 125 C, every corner
-vref_final_mc  startup.vref_final  1.17 to 1.23 V   each of the 40 mismatch samples
-phase_margin   stab.pm_deg         at least 45 deg  VREF loaded by 0 and by 100 pF, at -40, 27
-                                                    and 125 C, every corner
-=============  ==================  ===============  ===========================================
+===============  ==================  ===============  ===========================================
+Row              Figure              Limit            Conditions
+===============  ==================  ===============  ===========================================
+vref_final       startup.vref_final  1.17 to 1.23 V   -40, 27 and 125 C, every corner
+vref_final_mc    startup.vref_final  1.17 to 1.23 V   each of the 40 mismatch samples
+phase_margin     stab.pm_deg         at least 45 deg  VREF loaded by 0 and by 100 pF, at -40, 27
+                                                      and 125 C, every corner
+startup_release  release.vref_final  1.10 to 1.30 V   op-amp offset forced to -3 and +3 sigma, at
+                                                      -40 and 125 C, every corner
+===============  ==================  ===============  ===========================================
+
+2.4 What the benches showed
+---------------------------
+
+The table below gives what each case showed when its bench was run, from ``signoff run
+signoff/bandgap.toml`` on the tree of this text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Case
+     - Run
+     - What it showed
+   * - A
+     - The startup bench at tt, slow and fast at -40, 27 and 125 C and over 40 samples, and the
+       release bench, assembled from the block's subcircuits with the op-amp's offset forced to
+       -3 and +3 times the sizing's 0.563 mV, at the three corners at -40 and 125 C.
+     - Every run starts. vref_final is 1.1932 to 1.2092 V over the corners and 1.1881 to
+       1.2156 V over the samples. With the offset forced it is 1.1710 to 1.2313 V, 22 mV either
+       side of the unforced value, as 1/beta predicts, so the core start-up releases past the
+       offset. VREF settles within 1 mV in 25.6 to 41.4 us.
+   * - B
+     - The stab bench, with Tian's probe between the op-amp's output and VREF, with 0 and 100 pF
+       at the three corners and -40, 27 and 125 C. The ring-down of the whole block after a
+       1 uA step into VREF at tt and 27 C, in ``tests/stab.test``.
+     - The margin is 83.7 to 85.5 deg with no load and 66.4 to 73.0 deg with 100 pF, least at
+       fast and -40 C. With 470 pF the probe gives 43.2 deg and the ring-down 44.1 deg. Runs
+       outside CI gave 30.8 deg at 1 nF, against the review's estimate of 16 deg, and 22.1 deg
+       at 2 nF. Both loads lie outside the datasheet's range.
 
 3 Review of the changed plan
 ============================
@@ -202,3 +237,8 @@ below. The table gives what the run or test that covers each one showed.
        47.0 uA (row idd_3v3), 6.3 uA above the sizing's 40.7 uA, because the bias, its start-up
        and the cascode gate diodes draw more than the 6 uA allowance.
 
+The same review found two points sound that the benches of section 2.4 now measure. The
+start-up release margin is shown by the release bench, where the block starts with the op-amp's
+offset forced to 3 sigma either way at every corner, at -40 and 125 C. The output pole with
+100 pF costs 14 to 18 deg of margin at the crossover of 38 to 63 kHz in the stab bench, which puts
+it near 140 to 200 kHz, and the least margin with 100 pF is 66.4 deg.

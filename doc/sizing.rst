@@ -551,3 +551,81 @@ tc_regulation_mc hold to zero. The check holds VA - VB within 1 mV of its own va
 that value within 5 mV, because the op-amp's mismatch offset alone put VA - VB beyond 1 mV in 10
 of 40 regulated samples of the first run.
 
+
+12 Start-up, supply rejection and stability
+============================================
+
+The netlist step writes four more benches. ``benches/startup.sp`` ramps VDD from 0 V to the
+corner's supply in 10 us and runs to 200 us in print steps of 0.1 us, with the run stopped after
+10,000 time points. It writes VREF and the voltage across every distinct terminal pair of every
+npn13G2 and sg13_lv_nmos of the block, and ``bin/bukref measure startup`` prints t_settle_us,
+vref_final, npn_vmax, lv_vmax and the point count. The npn array's schematic comes from the layout
+step, so its junctions are read at its ports E1 and E2, where every unit is a diode to VSS. The
+block has no sg13_lv_nmos, so lv_vmax is 0 V and the post script says so. ``benches/release.sp``
+is the same run on the block assembled from its own subcircuits, with a source in series with the
+op-amp's input INP that forces the offset to 3 sigma of the sizing's 0.563 mV either way.
+``benches/psrr.sp`` puts 1 V of AC on VDD with no capacitor on VREF. ``benches/stab.sp``
+assembles the block the same way with Tian's probe between the op-amp's output and VREF, and
+``bin/bukref measure stab`` prints pm_deg, the least margin over every 0 dB crossing of the loop
+gain. ``benches/step.sp``, which sign-off does not run, steps 1 uA into VREF of the whole block for
+a second estimate of the margin from its ring-down.
+
+The table below gives the worst figure of each row from ``signoff run signoff/bandgap.toml`` on
+the tree of this text, at tt, slow and fast, at the temperatures of each row, and over 40
+mismatch samples at tt for the rows so marked. phase_margin and startup_release are judged on
+the assembled benches, whose only laid-out cell is the npn array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+   * - psrr_1k
+     - at least 45 dB
+     - 52.8 dB at fast and 27 C (76.8 dB at slow and -40 C)
+   * - psrr_1k_mc
+     - at least 45 dB
+     - 61.6 dB (sample 25)
+   * - npn_junction
+     - 1.2 V
+     - 0.77 V at slow and -40 C
+   * - lv_mos
+     - 1.32 V
+     - 0 V, no sg13_lv_nmos in the block
+   * - vref_final
+     - 1.17 to 1.23 V
+     - 1.1932 to 1.2092 V
+   * - vref_final_mc
+     - 1.17 to 1.23 V
+     - 1.1881 to 1.2156 V
+   * - startup_release
+     - 1.10 to 1.30 V, offset forced to 3 sigma
+     - 1.1710 V (fast, -3 sigma, 125 C) to 1.2313 V (slow, +3 sigma, 125 C)
+   * - phase_margin
+     - at least 45 deg, 0 and 100 pF
+     - 66.4 deg at fast, -40 C and 100 pF, 83.7 deg with no load
+   * - startup_time
+     - 50 us, stretch
+     - 41.4 us at slow and -40 C
+
+A forced offset of 1.69 mV moves VREF by 22 mV, 1/beta times the offset, and every one of the
+12 forced runs ends regulated, so the core start-up has released past the point where an
+adverse offset could hold the core off. The loop crosses 0 dB at 38 to 66 kHz, and its gain at
+1 kHz is 32.0 to 36.5 dB, below the 35 dB of the plan's PSRR estimate at tt and slow. The PSRR row
+is met with 7.8 dB of margin all the same, and the slow corner, with the least loop gain, has the
+best PSRR (71 to 77 dB), so the supply's path to VREF is not the loop-gain-limited one that the
+estimate assumed.
+
+The margin from Tian's probe is compared with the ring-down of the whole block in
+``tests/stab.test`` at tt and 27 C with 470 pF on VREF, where the ring-down can be read: 43.2 deg
+from the probe against 44.1 deg from the ring-down. Runs outside CI at 1 nF and 2 nF gave 30.8
+against 31.4 deg and 22.1 against 22.5 deg, and at 100 pF 70.2 against 72.2 deg.
+
+The AC benches and the transient benches needed their own ngspice settings. With the settings of
+the DC benches, the direct Newton step from the first guess diverged in 3 of 107 trial operating
+points (tt at 27 C among them) and then hung in gmin stepping, after the HBT model's self-heating
+turned NaN. The AC benches therefore start with gmin stepping (``noopiter``), which converged in
+all 107. The start-up benches start from every net at 0 V (``uic``), as the supply does, because
+the operating point of the unpowered block is singular at 125 C, and they set no node shunts,
+because with them the transient stalled at ff and 125 C.

@@ -16,6 +16,8 @@ set usage [join {
     {       bukref netlist [--spec FILE]}
     {       bukref opamp [--spec FILE]}
     {       bukref measure tc [--dir FOLDER] [--predicted FILE]}
+    {       bukref measure startup [--dir FOLDER]}
+    {       bukref measure stab [--dir FOLDER]}
 } \n]
 
 # Runs bin/bukref and returns its exit code, output and error output

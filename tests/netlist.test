@@ -178,4 +178,95 @@ test half-3 {the datasheet form takes 4.9 C up and 4.1875 C down, where 67/14 C 
     list [bukref::netlist::half 125 5] [bukref::netlist::half -40 5]
 } -result {4.9 -4.1875}
 
+# ------------------------------------------------------------------------------
+# Reading the netlist back
+# ------------------------------------------------------------------------------
+
+set cells [bukref::netlist::subckts $netlist]
+
+test subckts-1 {every subcircuit of the netlist is read with its ports} -body {
+    list [dict keys $cells] [lindex [dict get $cells bukref_opamp] 0]
+} -result {{bukref_rppd_array bukref_rsil_row bukref_opamp bukref_startup bukref_bandgap} {VDD VSS INN INP OUT PB}}
+
+test subckts-2 {a subcircuit inside another is refused} -body {
+    bukref::netlist::subckts ".subckt a X\n.subckt b Y\n.ends\n.ends\n"
+} -returnCodes error -result {line 2: .subckt b inside a}
+
+test subckts-3 {a subcircuit without .ends is refused} -body {
+    bukref::netlist::subckts ".subckt a X\nX1 X 0 b\n"
+} -returnCodes error -result {subcircuit a has no .ends}
+
+test subckts-4 {a continuation line is refused, not dropped} -body {
+    bukref::netlist::subckts ".subckt a X\nX1 X\n+ 0 b\n.ends\n"
+} -returnCodes error -result {line 3: continuation lines are not read}
+
+# A small block with an lv NMOS, an npn and the npn array, two levels deep
+set small [bukref::netlist::subckts [join {
+    ".subckt inner P Q VSS"
+    "XN1 P Q M VSS sg13_lv_nmos w=1u l=0.13u ng=1"
+    "XQ1 M M VSS VSS npn13G2 Nx=1"
+    "XQ2 M M VSS VSS npn13G2 Nx=1"
+    ".ends inner"
+    ".subckt top VDD VREF VSS"
+    "X1 E1 E2 VSS bukref_qarray"
+    "X2 VDD VREF VSS inner"
+    ".ends top"
+} \n]]
+
+test watch-1 {npn pairs are listed once each, the array from its ports, and every lv pair} -body {
+    join [lindex [bukref::netlist::watch_lines $small top {VDD vdd VREF vref VSS 0} xdut] 0] \n
+} -result {let npn_1 = v(xdut.e1)
+let npn_2 = v(xdut.e2)
+let npn_3 = v(xdut.x2.m)
+let lv_1 = v(vdd) - v(vref)
+let lv_2 = v(vdd) - v(xdut.x2.m)
+let lv_3 = v(vdd)
+let lv_4 = v(vref) - v(xdut.x2.m)
+let lv_5 = v(vref)
+let lv_6 = v(xdut.x2.m)}
+
+test watch-2 {the block has npn pairs and no lv NMOS} -body {
+    set names [lindex [bukref::netlist::watch_lines $cells bukref_bandgap {VDD vdd VREF vref VSS 0} xdut] 1]
+    list [llength [lsearch -all $names npn_*]] [llength [lsearch -all $names lv_*]]
+} -result {4 0}
+
+test watch-3 {a cell with too few nodes is refused} -body {
+    set broken [bukref::netlist::subckts ".subckt top A VSS\nX2 A inner\n.ends\n.subckt inner P Q VSS\n.ends\n"]
+    bukref::netlist::watch_lines $broken top {A a VSS 0} ""
+} -returnCodes error -result {X2: inner has 3 ports, the instance 1 nodes}
+
+test assembled-1 {the assembled top keeps the block's instances, one pin moved} -body {
+    lassign [bukref::netlist::assembled $cells bukref_bandgap {{X4 INP bos}}] lines
+    join $lines \n
+} -result {X1 e1 e2 0 bukref_qarray
+X2 vref t a b e1 0 bukref_rppd_array
+X3 b e2 0 bukref_rsil_row
+X4 vdd 0 a bos vref pb bukref_opamp
+X5 vdd 0 vref b pb bukref_startup}
+
+test assembled-4 {an instance keeps its parameters} -body {
+    set with [bukref::netlist::subckts ".subckt inner P VSS\n.ends\n.subckt top A VSS\nX1 A VSS inner k=2\n.ends\n"]
+    lindex [bukref::netlist::assembled $with top {}] 0
+} -result {{X1 a 0 inner k=2}}
+
+test assembled-2 {a port that the cell lacks is refused} -body {
+    bukref::netlist::assembled $cells bukref_bandgap {{X4 INQ bos}}
+} -returnCodes error -result {bukref_opamp has no port INQ}
+
+test assembled-3 {the committed stab and release benches hold the committed block's instances} -body {
+    set channel [open [file join $root netlist bukref_bandgap.spice] r]
+    set committed_cells [bukref::netlist::subckts [read $channel]]
+    close $channel
+    set found {}
+    foreach {bench moved} {stab.sp {X4 OUT out} release.sp {X4 INP bos}} {
+        set channel [open [file join $root benches $bench] r]
+        set text [read $channel]
+        close $channel
+        set committed [regexp -all -inline -line {^X\d+ .*$} $text]
+        set block [lindex [bukref::netlist::assembled $committed_cells bukref_bandgap [list $moved]] 0]
+        lappend found [expr {$committed eq $block}]
+    }
+    set found
+} -result {1 1}
+
 cleanupTests

@@ -131,6 +131,6 @@ test command-3 {the layout step stops on a missing spec file} -body {
 
 test command-4 {an unknown step is refused with the usage of every step} -body {
     bukref nokit
-} -result {2 {       bukref measure tc [--dir FOLDER] [--predicted FILE]}}
+} -result {2 {       bukref measure stab [--dir FOLDER]}}
 
 cleanupTests

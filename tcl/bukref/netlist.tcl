@@ -24,6 +24,32 @@ namespace eval bukref::netlist {
 
     # Capacitor on VREF in every bench, F
     variable bench_load 5p
+
+    # Start-up run: supply ramp and the cap on time points
+    variable ramp_time 10u
+    variable point_cap 10000
+
+    # Kit devices whose terminal voltages the start-up bench records, with
+    # their pins and the pairs watched
+    variable watched {
+        npn13G2      {npn {c b e bn} {{b e} {b c} {c e}}}
+        sg13_lv_nmos {lv {d g s b} {{d g} {d s} {d b} {g s} {g b} {s b}}}
+    }
+
+    # The npn array's schematic comes from the layout step, after this one,
+    # so its junctions are taken from its ports: every unit is a diode from
+    # E1 or E2 to VSS, with collector and base joined.
+    variable array_junctions {bukref_qarray {{E1 E2 VSS} {{E1 VSS} {E2 VSS}}}}
+
+    # Forced op-amp offsets of the release bench are in units of the
+    # sizing's input sigma, and the closed-loop step bench loads VREF so
+    # that its ring-down is large enough to read.
+    variable step_load    470p
+    variable step_current 1u
+    variable step_time    20e-6
+
+    # Loop gain sweep of the stability bench
+    variable stab_sweep {dec 20 10 100meg}
 }
 
 # ------------------------------------------------------------------------------
@@ -189,6 +215,183 @@ proc bukref::netlist::bandgap {sized opamp command} {
 }
 
 # ------------------------------------------------------------------------------
+# Reading a netlist
+# ------------------------------------------------------------------------------
+# Subcircuits of a netlist's text as a dict: name -> {ports lines}
+
+proc bukref::netlist::subckts {text} {
+    set cells [dict create]
+    set name ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$name ne ""} {
+                error "line $number: .subckt [lindex $words 1] inside $name"
+            }
+            set name [lindex $words 1]
+            dict set cells $name [list [lrange $words 2 end] {}]
+        } elseif {$first eq ".ends"} {
+            if {$name eq ""} {
+                error "line $number: .ends outside a subcircuit"
+            }
+            set name ""
+        } elseif {[string match +* $first]} {
+            error "line $number: continuation lines are not read"
+        } elseif {$name ne "" && [string match x* $first]} {
+            lassign [dict get $cells $name] ports body
+            lappend body $words
+            dict set cells $name [list $ports $body]
+        }
+    }
+    if {$name ne ""} {
+        error "subcircuit $name has no .ends"
+    }
+    return $cells
+}
+
+# Name, nodes, cell and parameters of one instance
+proc bukref::netlist::instance {words} {
+    set plain {}
+    set parameters {}
+    foreach word $words {
+        if {[string first = $word] < 0} {
+            lappend plain $word
+        } else {
+            lappend parameters $word
+        }
+    }
+    if {[llength $plain] < 3} {
+        error "instance '[join $words]' has no nodes"
+    }
+    return [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end] $parameters]
+}
+
+# A net of a cell as ngspice names it below an instance path
+proc bukref::netlist::node {net nets prefix} {
+    if {[dict exists $nets $net]} {
+        return [dict get $nets $net]
+    }
+    if {$net eq "0"} {
+        return 0
+    }
+    set net [string tolower $net]
+    return [expr {$prefix eq "" ? $net : "$prefix.$net"}]
+}
+
+# Node lists of every device of one kit cell below a cell. nets maps the
+# cell's ports to the nodes that they meet.
+proc bukref::netlist::devices {cells cell nets prefix kind} {
+    variable array_junctions
+    set found {}
+    foreach words [lindex [dict get $cells $cell] 1] {
+        lassign [instance $words] name nodes model
+        set path [expr {$prefix eq "" ? [string tolower $name] : "$prefix.[string tolower $name]"}]
+        set resolved {}
+        foreach net $nodes {
+            lappend resolved [node $net $nets $prefix]
+        }
+        if {$model eq $kind} {
+            lappend found $resolved
+        } elseif {$kind eq "npn13G2" && [dict exists $array_junctions $model]} {
+            lassign [dict get $array_junctions $model] ports pairs
+            if {[llength $ports] != [llength $resolved]} {
+                error "$name: $model has [llength $ports] ports, the instance [llength $resolved] nodes"
+            }
+            foreach pair $pairs {
+                lassign $pair plus minus
+                set anode [lindex $resolved [lsearch -exact $ports $plus]]
+                set cathode [lindex $resolved [lsearch -exact $ports $minus]]
+                lappend found [list $anode $anode $cathode $cathode]
+            }
+        } elseif {[dict exists $cells $model]} {
+            set ports [lindex [dict get $cells $model] 0]
+            if {[llength $ports] != [llength $resolved]} {
+                error "$name: $model has [llength $ports] ports, the instance [llength $resolved] nodes"
+            }
+            set inner [dict create]
+            foreach port $ports value $resolved {
+                dict set inner $port $value
+            }
+            lappend found {*}[devices $cells $model $inner $path $kind]
+        }
+    }
+    return $found
+}
+
+proc bukref::netlist::difference {plus minus} {
+    if {$minus eq "0"} {
+        return "v($plus)"
+    }
+    if {$plus eq "0"} {
+        return "-v($minus)"
+    }
+    return "v($plus) - v($minus)"
+}
+
+# let lines of every distinct terminal pair of the watched kit devices, and
+# the names of the vectors
+proc bukref::netlist::watch_lines {cells cell nets prefix} {
+    variable watched
+    set lines {}
+    set names {}
+    dict for {kind entry} $watched {
+        lassign $entry stem pins pairs
+        set seen {}
+        set count 0
+        foreach nodes [devices $cells $cell $nets $prefix $kind] {
+            foreach pair $pairs {
+                lassign $pair first second
+                set plus [lindex $nodes [lsearch -exact $pins $first]]
+                set minus [lindex $nodes [lsearch -exact $pins $second]]
+                if {$plus eq $minus || [list $plus $minus] in $seen || [list $minus $plus] in $seen} {
+                    continue
+                }
+                lappend seen [list $plus $minus]
+                set name ${stem}_[incr count]
+                lappend lines "let $name = [difference $plus $minus]"
+                lappend names $name
+            }
+        }
+    }
+    return [list $lines $names]
+}
+
+# The top cell's instances at the top of a bench, nets in lower case and
+# VSS on ground. changes holds {instance port net} to reconnect one pin.
+proc bukref::netlist::assembled {cells top changes} {
+    set ground [dict create VSS 0]
+    set lines {}
+    set body {}
+    foreach words [lindex [dict get $cells $top] 1] {
+        lassign [instance $words] name nodes model parameters
+        foreach change $changes {
+            lassign $change where port net
+            if {$where eq $name} {
+                if {![dict exists $cells $model]} {
+                    error "$name: the ports of $model are not in the netlist"
+                }
+                set ports [lindex [dict get $cells $model] 0]
+                set index [lsearch -exact $ports $port]
+                if {$index < 0} {
+                    error "$model has no port $port"
+                }
+                lset nodes $index $net
+            }
+        }
+        set resolved {}
+        foreach net $nodes {
+            lappend resolved [node $net $ground ""]
+        }
+        lappend lines [join [list $name {*}$resolved $model {*}$parameters]]
+        lappend body [list $name {*}$resolved $model {*}$parameters]
+    }
+    return [list $lines $body]
+}
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -239,6 +442,159 @@ proc bukref::netlist::tc_bench {name step command nets} {
         lappend lines "wrdata tc_$half.txt vref va vb"
     }
     lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The sizing's voltages of the core's nets as a .nodeset, below prefix
+proc bukref::netlist::guess {nets prefix} {
+    set guess {}
+    foreach {net volts} $nets {
+        set name [expr {$net eq "VREF" ? "vref" : [node $net {} $prefix]}]
+        lappend guess "v($name)=$volts"
+    }
+    return ".nodeset [join $guess { }]"
+}
+
+# Operating point of the AC benches. The direct Newton step from the first
+# guess diverged in 3 of 107 trial runs (tt at 27 C among them) and then hung
+# in gmin stepping after the HBT model's self-heating turned NaN. Gmin
+# stepping from the start converged in all 107.
+proc bukref::netlist::ac_options {nets prefix} {
+    return [list "* The operating point starts with gmin stepping, because a direct Newton" \
+        "* step from the first guess can diverge into the HBT model's self-heating" \
+        "* and hang there. A shunt of 1 Tohm on every node and the sizing model's" \
+        "* voltages of the core's nets help it converge." \
+        ".option reltol=1e-4 rshunt=1e12 noopiter srcsteps=20" [guess $nets $prefix] ""]
+}
+
+# Transient from an unpowered block: every net starts at 0 V (uic), as the
+# ramp does. The operating point of the unpowered block was singular at
+# 125 C, and node shunts hung the transient at ff and 125 C.
+proc bukref::netlist::tran_options {} {
+    return [list "* The run starts with every net at 0 V, as the supply does, because the" \
+        "* operating point of the unpowered block is singular at 125 C. No node" \
+        "* shunts are set, because they stalled the transient at ff and 125 C." \
+        ".option reltol=1e-4" ""]
+}
+
+# Transient to the start-up run's end, with the step count capped, and the
+# table that bin/bukref measure startup reads
+proc bukref::netlist::startup_control {watch} {
+    variable point_cap
+    lassign $watch lets names
+    set step [format %gu [expr {$bukref::measure::print_step * 1e6}]]
+    set stop [format %gu [expr {$bukref::measure::startup_stop * 1e6}]]
+    set lines [list ".control" "stop after $point_cap" "tran $step $stop uic"]
+    lappend lines "let vref = v(vref)" {*}$lets
+    lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    lappend lines "wrdata startup.txt vref [join $names]" ".endc" ".end"
+    return $lines
+}
+
+proc bukref::netlist::startup_bench {cells command} {
+    variable ramp_time
+    variable bench_load
+    set text "Start-up from a supply ramp from 0 V"
+    set lines [list "* startup.sp: $text"]
+    lappend lines {*}[banner startup.sp $text $command]
+    lappend lines ".include ../netlist/bukref_bandgap.spice" ""
+    lappend lines "Vdd vdd 0 pwl(0 0 $ramp_time {vdd})"
+    lappend lines "Xdut vdd vref 0 bukref_bandgap"
+    lappend lines "Cload vref 0 $bench_load"
+    lappend lines ".param vdd=3.3" ""
+    lappend lines {*}[tran_options]
+    lappend lines {*}[startup_control [watch_lines $cells bukref_bandgap {VDD vdd VREF vref VSS 0} xdut]]
+    return "[join $lines \n]\n"
+}
+
+# The release bench forces the op-amp's input offset with a source in
+# series with its non-inverting input, in units of the sizing's sigma
+proc bukref::netlist::release_bench {cells sized command} {
+    variable ramp_time
+    variable bench_load
+    set text "Start-up with the op-amp offset forced"
+    set lines [list "* release.sp: $text"]
+    lappend lines {*}[banner release.sp $text $command]
+    lappend lines "* Assembled from the subcircuits of bukref_bandgap, with its connections," \
+        "* except that the op-amp's input INP meets B through the source Vos." \
+        "* offset is in units of the sizing's input sigma of the op-amp." ""
+    lappend lines ".include ../netlist/bukref_bandgap.spice" ""
+    lappend lines "Vdd vdd 0 pwl(0 0 $ramp_time {vdd})"
+    lassign [assembled $cells bukref_bandgap {{X4 INP bos}}] instances body
+    lappend lines {*}$instances
+    lappend lines "Vos bos b {offset * sigma}"
+    lappend lines "Cload vref 0 $bench_load"
+    lappend lines [format ".param vdd=3.3 offset=3 sigma=%.4gu" [expr {[dict get $sized sigma_opamp_input] * 1e6}]] ""
+    lappend lines {*}[tran_options]
+    dict set cells bench [list {} $body]
+    lappend lines {*}[startup_control [watch_lines $cells bench {} ""]]
+    return "[join $lines \n]\n"
+}
+
+proc bukref::netlist::psrr_bench {command nets} {
+    set text "Supply rejection, no capacitor on VREF"
+    set lines [list "* psrr.sp: $text"]
+    lappend lines {*}[banner psrr.sp $text $command]
+    lappend lines ".include ../netlist/bukref_bandgap.spice" ""
+    lappend lines "Vdd vdd 0 dc {vdd} ac 1"
+    lappend lines "Xdut vdd vref 0 bukref_bandgap"
+    lappend lines ".param vdd=3.3" ""
+    lappend lines {*}[ac_options $nets xdut]
+    lappend lines ".control" "ac dec 10 100 100k"
+    lappend lines "meas ac vref_1k_db find vdb(vref) at=1k"
+    lappend lines "let psrr_1k_db = -vref_1k_db"
+    lappend lines "print psrr_1k_db" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Tian's probe: a voltage source from the op-amp's output to VREF and a
+# current source into the output, each driven in one of two AC runs
+proc bukref::netlist::tian_control {} {
+    variable stab_sweep
+    return [list ".control" "ac $stab_sweep" "alter @vprobe\[acmag\]=0" "alter @iprobe\[acmag\]=1" \
+        "ac $stab_sweep" "let tv = -ac1.v(out) / ac1.v(vref)" \
+        "let ti = (1 - ac2.i(vprobe)) / ac2.i(vprobe)" "let tloop = (tv * ti - 1) / (tv + ti + 2)" \
+        "let t_re = real(tloop)" "let t_im = imag(tloop)" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata stab.txt t_re t_im" ".endc" ".end"]
+}
+
+proc bukref::netlist::stab_bench {cells command nets} {
+    set text "Loop gain by Tian's probe"
+    set lines [list "* stab.sp: $text"]
+    lappend lines {*}[banner stab.sp $text $command]
+    lappend lines "* Assembled from the subcircuits of bukref_bandgap, with its connections," \
+        "* except that the op-amp's output OUT drives node out, which the probe" \
+        "* joins to VREF. cload is the capacitor on VREF." ""
+    lappend lines ".include ../netlist/bukref_bandgap.spice" ""
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines {*}[lindex [assembled $cells bukref_bandgap {{X4 OUT out}}] 0]
+    lappend lines "Vprobe out vref dc 0 ac 1" "Iprobe 0 out dc 0 ac 0" "Cload vref 0 {cload}"
+    lappend lines ".param vdd=3.3 cload=100p" ""
+    lappend lines {*}[ac_options $nets ""]
+    lappend lines {*}[tian_control]
+    return "[join $lines \n]\n"
+}
+
+# Closed-loop response of the whole block to a current step into VREF,
+# which bin/bukref measure step reads for a second phase margin
+proc bukref::netlist::step_bench {command nets} {
+    variable step_load
+    variable step_current
+    variable step_time
+    set text "Ring-down of VREF after a current step"
+    set lines [list "* step.sp: $text"]
+    lappend lines {*}[banner step.sp $text $command]
+    lappend lines ".include ../netlist/bukref_bandgap.spice" ""
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Xdut vdd vref 0 bukref_bandgap"
+    lappend lines "Cload vref 0 {cload}"
+    set start [format %gu [expr {$step_time * 1e6}]]
+    set edge [format %gu [expr {$step_time * 1e6 + 0.01}]]
+    lappend lines "Istep 0 vref pwl(0 0 $start 0 $edge {istep})"
+    lappend lines ".param vdd=3.3 cload=$step_load istep=$step_current" ""
+    lappend lines {*}[ac_options $nets xdut]
+    lappend lines ".control" "tran 5n 120u 0 20n" "let vref = v(vref)"
+    lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata step.txt vref" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -318,7 +674,8 @@ proc bukref::netlist::run {root spec_path command} {
     set nets [dict get $sized core_nets]
 
     set netlist [file join $root build netlist bukref_bandgap.spice]
-    bukref::spec::write_file $netlist [bandgap $sized $opamp $command]
+    set text [bandgap $sized $opamp $command]
+    bukref::spec::write_file $netlist $text
     set written [list $netlist]
     set benches [file join $root build benches]
     foreach {name step} $tc_steps {
@@ -327,6 +684,17 @@ proc bukref::netlist::run {root spec_path command} {
     }
     lappend written [file join $benches line.sp]
     bukref::spec::write_file [lindex $written end] [line_bench $command $nets]
+
+    set cells [subckts $text]
+    foreach {name text} [list \
+            startup.sp [startup_bench $cells $command] \
+            release.sp [release_bench $cells $sized $command] \
+            psrr.sp    [psrr_bench $command $nets] \
+            stab.sp    [stab_bench $cells $command $nets] \
+            step.sp    [step_bench $command $nets]] {
+        lappend written [file join $benches $name]
+        bukref::spec::write_file [lindex $written end] $text
+    }
     lappend written [file join $benches opamp.sp]
     bukref::spec::write_file [lindex $written end] [opamp_bench $sized $command]
     lappend written [file join $benches tc_predicted.txt]

@@ -16,6 +16,7 @@ package ifneeded bukref 0.1 [list apply {{dir} {
     source [file join $dir qarray.tcl]
     source [file join $dir tiler.tcl]
     source [file join $dir measure.tcl]
+    source [file join $dir ringdown.tcl]
     source [file join $dir netlist.tcl]
     package provide bukref 0.1
 }} $dir]

@@ -1,0 +1,148 @@
+.. ==============================================================================
+.. crossings.rst            Benches at the crossings of the corner ranges
+.. ==============================================================================
+
+======================================
+Benches at the crossings of the ranges
+======================================
+
+The sign-off corners hold MOS, resistor, capacitor and HBT corners together: slow is ss with wcs
+at 2.7 V and fast is ff with bcs at 3.6 V. The crossings below mix the ranges where the
+specification allows it, and each bench of the block ran once at each crossing on the schematic,
+outside CI. Every row of the specification is met at every crossing, so no crossing was added to
+the sign-off corners.
+
+1 Crossings
+===========
+
+The crossings are the corners of ``signoff/crossings.toml``, listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Resistors, capacitors, HBTs
+     - Supply
+     - Temperature
+   * - slow_cold
+     - ss
+     - wcs, wcs, wcs
+     - 2.7 V
+     - -40 C
+   * - fast_hot_low
+     - ff
+     - bcs, bcs, bcs
+     - 2.7 V
+     - 125 C
+   * - res_bcs_hbt_wcs
+     - tt
+     - bcs, typ, wcs
+     - 3.3 V
+     - 27 C
+   * - res_wcs_hbt_bcs
+     - tt
+     - wcs, typ, bcs
+     - 3.3 V
+     - 27 C
+
+The tc bench sweeps temperature from -40 to 125 C itself, so its temperature column does not
+apply. The other benches run at the crossing's temperature, and the line bench sweeps the supply
+from 2.7 to 3.6 V at that temperature. Each bench ran once at each crossing with the command below,
+for BENCH in tc, line, startup and psrr, and with ``--at cload=0,100p`` for stab.
+
+::
+
+    signoff sim signoff/crossings.toml BENCH --corner CROSSING --schematic --samples 0
+
+2 Results
+=========
+
+The DC benches gave the figures below. model_err_mv is held only at tt by the specification, and
+is given here to show how far the sizing model moves at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vref_27c (V)
+     - tc_box_ppm
+     - regulation_misses
+     - model_err_mv
+     - dvref_mv
+     - idd_3v3_ua
+   * - slow_cold
+     - 1.2067
+     - 24.21
+     - 0
+     - 9.24
+     - 0.398
+     - 23.2
+   * - fast_hot_low
+     - 1.1957
+     - 13.27
+     - 0
+     - 6.28
+     - 0.460
+     - 47.0
+   * - res_bcs_hbt_wcs
+     - 1.2119
+     - 36.33
+     - 0
+     - 15.75
+     - 0.414
+     - 35.8
+   * - res_wcs_hbt_bcs
+     - 1.1902
+     - 25.16
+     - 0
+     - 12.92
+     - 0.527
+     - 29.5
+
+The start-up, supply rejection and stability benches gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_settle_us
+     - vref_final (V)
+     - npn_vmax (V)
+     - psrr_1k_db
+     - pm_deg, 0 pF
+     - pm_deg, 100 pF
+   * - slow_cold
+     - 41.4
+     - 1.2044
+     - 0.769
+     - 76.8
+     - 85.5
+     - 70.5
+   * - fast_hot_low
+     - 27.5
+     - 1.1937
+     - 0.515
+     - 72.4
+     - 83.9
+     - 68.9
+   * - res_bcs_hbt_wcs
+     - 29.6
+     - 1.2119
+     - 0.675
+     - 65.1
+     - 84.6
+     - 70.0
+   * - res_wcs_hbt_bcs
+     - 33.0
+     - 1.1902
+     - 0.663
+     - 62.8
+     - 84.9
+     - 70.5
+
+lv_vmax is 0 V at every crossing, because the block has no sg13_lv_nmos. The closest approach to
+a limit is tc_box_ppm at res_bcs_hbt_wcs, 36.3 ppm/C against 40 ppm/C, which is more than
+either sign-off corner gives (24.2 ppm/C at slow), where the resistor and HBT corners move
+together. The crossings of resistors against HBTs ran only at 27 C for the start-up, PSRR and
+stability benches.

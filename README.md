@@ -102,6 +102,16 @@ most 5 C, which CI does not run. `make opamp` runs the op-amp's own open-loop be
 corners and three temperatures, outside sign-off. The op-amp and the tc bench are described in
 `doc/sizing.rst`.
 
+The startup bench ramps the supply from 0 V in 10 us and runs to 200 us, and `bukref measure
+startup` prints t_settle_us, vref_final, npn_vmax and lv_vmax. The release bench runs the same
+ramp on the block assembled from its subcircuits with the op-amp's input offset forced to 3 sigma
+either way. The psrr bench drives 1 V of AC on VDD with no capacitor on VREF. The stab bench breaks
+the loop with Tian's probe between the op-amp and VREF, and `bukref measure stab` prints the phase
+margin with 0 and 100 pF on VREF, the load range of the port table. `benches/step.sp` steps a
+current into VREF of the whole block, and a test compares the margin of its ring-down with the
+probe's. These benches are described in `doc/sizing.rst` section 12, and the runs at the
+crossings of the corner ranges in `doc/crossings.rst`.
+
 The layout step also writes the array's schematic into `build/netlist/`, and sign-off compares it
 with the committed `netlist/bukref_qarray.spice`, as it compares the committed block netlist and
 benches with the ones just written. After a deliberate change, `make commit-views` copies the
