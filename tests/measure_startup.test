@@ -225,12 +225,12 @@ test rc-2 {the settling time of the RC within 2 % of the closed form} -body {
     list $code [near [dict get [figures $output] t_settle_us] $ramp_settle 0.02]
 } -result {0 ok}
 
-test rc-3 {the voltage across R peaks at the closed form at the end of the ramp} -body {
+test rc-3 {the voltage across R peaks at the closed form at the end of the ramp, and a negative lv column counts by its size} -body {
     lassign [measure $ramp_folder] code output
     set found [figures $output]
     list [near [dict get $found npn_vmax] $lag 0.02] [near [dict get $found vref_final] 1.2 1e-6] \
-        [notes $output]
-} -result {ok ok {{npn_vmax on npn_1 at 10 us} {lv_vmax: the block has no sg13_lv_nmos}}}
+        [near [dict get $found lv_vmax] 1.2 1e-6] [notes $output]
+} -result {ok ok ok {{npn_vmax on npn_1 at 10 us} {lv_vmax on lv_1 at 10 us}}}
 
 # ------------------------------------------------------------------------------
 # Missing and garbled input

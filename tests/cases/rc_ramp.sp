@@ -4,7 +4,8 @@
 * ==============================================================================
 * VDD ramps from 0 to V = 1.2 V in Tr = 10 us into R1 C1 (tau = 5 us). After
 * the ramp, v(cap) trails V by V tau/Tr (1 - exp(-Tr/tau)) exp(-(t - Tr)/tau).
-* The voltage across R1 stands in for an npn column and peaks at Tr.
+* The voltage across R1 stands in for an npn column and peaks at Tr, and
+* -v(in) stands in for an lv column, largest in size (1.2 V) from Tr on.
 
 Vdd in  0   pwl(0 0 10u 1.2)
 R1  in  cap 5k
@@ -21,6 +22,7 @@ option numdgt=12
 tran 10n 200u 0 20n
 let vref = v(cap)
 let npn_1 = v(in) - v(cap)
-wrdata startup.txt vref npn_1
+let lv_1 = -v(in)
+wrdata startup.txt vref npn_1 lv_1
 .endc
 .end
