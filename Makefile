@@ -10,7 +10,7 @@ CONFIG  = signoff/bandgap.toml
 LEAVES  = $(wildcard layout/leaf/*.mag)
 TOOL    = $(wildcard tcl/bukref/*.tcl) $(BUKREF)
 
-.PHONY: all extract fit size explore netlist opamp layout signoff test unit commit-views lock clean
+.PHONY: all extract fit size explore netlist opamp layout rules signoff test unit commit-views lock clean
 
 all: signoff
 
@@ -64,10 +64,24 @@ opamp: netlist
 # Step 5: layout
 # ------------------------------------------------------------------------------
 
-layout: build/gds/bukref_qarray.gds
+CELLS = bukref_qarray bukref_rppd_array bukref_rsil_row
 
-build/gds/bukref_qarray.gds build/netlist/bukref_qarray.spice: build/size/bandgap.tcl $(LEAVES) $(TOOL)
+layout: $(CELLS:%=build/gds/%.gds)
+
+$(CELLS:%=build/gds/%.gds) build/netlist/bukref_qarray.spice: build/size/bandgap.tcl $(LEAVES) $(TOOL) layout/extblock.py
 	$(BUKREF) layout --spec $(SPEC)
+
+# The project's own scripts for LU.b and the wide-line spacing rules, on
+# every built cell, with the kit's layer properties
+LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+rules: layout
+	@status=0; \
+	for cell in $(CELLS); do \
+		python3 checks/lu_b.py build/gds/$$cell.gds $(LAYERS) || status=1; \
+		python3 checks/wide_spacing.py build/gds/$$cell.gds $(LAYERS) || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Step 7: sign-off
@@ -90,6 +104,7 @@ test:
 	@tests/stage size    $(BUKREF) size --spec $(SPEC)
 	@tests/stage netlist $(BUKREF) netlist --spec $(SPEC)
 	@tests/stage layout  $(BUKREF) layout --spec $(SPEC)
+	@tests/stage rules   $(MAKE) --no-print-directory rules
 	@tests/stage signoff signoff run $(CONFIG)
 	@tests/tally
 

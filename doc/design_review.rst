@@ -83,8 +83,11 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - A deleted ring around the npn array was not caught.
      - high
      - Deletion planted on a ring that is the only tie of its devices (section 4).
-     - The guard-ring [[fault]] entry, the own LU.b script's tests. Pending until guard rings and
-       the own LU.b script.
+     - The own LU.b script (``checks/lu_b.py``) runs in ``make test`` on every built cell, and
+       its tests (``tests/rules.test``) hold a bare kit npn13G2 that passes with 0 violations and
+       N+ areas 20.000 um (passes) and 20.005 um (fails) from a tie. It reports 0 violations on
+       bukref_qarray, bukref_rppd_array and bukref_rsil_row. The guard-ring [[fault]] entry is
+       pending until the guard rings of the MOS groups are drawn.
    * - 8
      - sigma(VREF) came to about 10.5 mV at M = 16.
      - medium

@@ -76,6 +76,9 @@ lists the resistors at 27 C.
      - 47.270
      - 158.790
 
+The layout draws every resistor from strips of exactly these lengths, each stretched from one leaf
+strip of its type, so no value is rounded to whole strips (Layout of the arrays, section 3).
+
 The virtual TC is 120.2 ppm/K through equation (41), with r0 = 59.81. Taken from R1(T) - R2(T)
 with the contact heads, it is 112.3 ppm/K. The first estimate was 35.7 ppm/K with a typical box TC
 of 5.66 ppm/C, and the box optimum lowers that to 3.60 ppm/C. The optimum has four extremes of

@@ -1,5 +1,5 @@
 # ==============================================================================
-# qarray.test              Tests of the npn array's placement and netlist
+# qarray.test              Tests of the npn array's placement, netlist and vias
 # ==============================================================================
 
 package require tcltest 2.5
@@ -160,5 +160,118 @@ foreach m {1 4 64} {
 test netlist-ports {the subcircuit has the ports of the configuration} -body {
     regexp -inline -line {^\.subckt .*$} [bukref::qarray::netlist 4 "test"]
 } -result {{.subckt bukref_qarray E1 E2 VSS}}
+
+# ------------------------------------------------------------------------------
+# Via cuts of the emitter path
+# ------------------------------------------------------------------------------
+# Magic cuts a drawn via into 0.19 um squares, 0.22 um apart, inside a 5 nm
+# border (the kit's GDS output style). Each active unit must get at least two
+# Via1 cuts from its leaf and two Via2 cuts from the tiler.
+
+proc via_cuts {side} {
+    expr {max(0, int(floor(($side - 2 * 0.005 + 0.22) / (0.19 + 0.22) + 1e-9)))}
+}
+
+proc rect_cuts {rect} {
+    lassign $rect x1 y1 x2 y2
+    expr {[via_cuts [expr {$x2 - $x1}]] * [via_cuts [expr {$y2 - $y1}]]}
+}
+
+# Rectangles of one layer of a .mag file, in um
+proc mag_rects {text layer} {
+    if {![regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        error "no magscale line"
+    }
+    set unit [expr {0.01 * $numerator / $denominator}]
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            set inside [expr {$section eq $layer}]
+        } elseif {[string match "use *" $line]} {
+            set inside 0
+        } elseif {$inside} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                error "unparsed line in $layer: '$line'"
+            }
+            lappend rects [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    if {[llength $rects] == 0} {
+        error "no $layer rectangles"
+    }
+    return $rects
+}
+
+# The substrate tie's Via1 lies below the unit's origin, the emitter path's above
+proc path_via1_cuts {text} {
+    set counts {}
+    foreach rect [mag_rects $text via1] {
+        if {[lindex $rect 1] > 0} {
+            lappend counts [rect_cuts $rect]
+        }
+    }
+    if {[llength $counts] == 0} {
+        error "no Via1 above the origin"
+    }
+    return $counts
+}
+
+proc read_leaf {name} {
+    set channel [open [file join $::root layout leaf $name.mag] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test cuts-1 {a via side of 0.61 um holds two cuts, 0.60 um one} -body {
+    list [via_cuts 0.61] [via_cuts 0.60]
+} -result {2 1}
+
+test cuts-2 {a via of one cut's size holds one, turned either way} -body {
+    list [rect_cuts {0 0 0.61 0.2}] [rect_cuts {0 0 0.2 0.61}] [rect_cuts {0 0 0.2 0.2}]
+} -result {2 2 1}
+
+test cuts-leaf {every Via1 of the leaf's emitter path holds two cuts or more} -body {
+    set counts [path_via1_cuts [read_leaf bukref_npn]]
+    expr {[tcl::mathfunc::min {*}$counts] >= 2}
+} -result 1
+
+test cuts-tiler {the tiler's Via2 holds two cuts or more on either track} -body {
+    set y $bukref::tiler::via2_y
+    set counts {}
+    foreach x [list $bukref::tiler::via2_e1 $bukref::tiler::via2_e2] {
+        lappend counts [rect_cuts [list [lindex $x 0] [lindex $y 0] [lindex $x 1] [lindex $y 1]]]
+    }
+    expr {[tcl::mathfunc::min {*}$counts] >= 2}
+} -result 1
+
+test cuts-one-cut {a leaf with a single-cut Via1 on the path is caught} -body {
+    path_via1_cuts "magic\nmagscale 1 2\n<< via1 >>\nrect 240 300 280 340\nrect -600 -596 -560 -556\n<< end >>"
+} -result 1
+
+test cuts-no-via {a leaf without Via1 is refused} -body {
+    path_via1_cuts "magic\nmagscale 1 2\n<< metal1 >>\nrect 160 300 360 380\n<< end >>"
+} -returnCodes error -result {no via1 rectangles}
+
+test cuts-garbled {a garbled rectangle is refused} -body {
+    path_via1_cuts "magic\nmagscale 1 2\n<< via1 >>\nrect 240 300 280\n<< end >>"
+} -returnCodes error -result {unparsed line in via1: 'rect 240 300 280'}
+
+test cuts-no-scale {a leaf without its magscale line is refused} -body {
+    path_via1_cuts "magic\n<< via1 >>\nrect 240 300 280 340\n<< end >>"
+} -returnCodes error -result {no magscale line}
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+# A label of zero area gives no pin shape in the GDS, so the proc refuses it
+# before any Magic command runs.
+
+test pin-empty {a pin of no area is refused before Magic is called} -body {
+    list [catch {bukref::tiler::pin E1 metal4 2.0 1.0 2.0 3.0 1} first] $first \
+        [catch {bukref::tiler::pin E1 metal4 1.0 3.0 2.0 1.0 1} second] $second
+} -result {1 {pin E1: empty rectangle (2.0, 1.0) (2.0, 3.0)} 1 {pin E1: empty rectangle (1.0, 3.0) (2.0, 1.0)}}
 
 cleanupTests

@@ -123,11 +123,13 @@ proc bukref::netlist::chain {name from to type count length width body} {
     return $lines
 }
 
-# One dummy strip at each end of a row, every terminal on VSS
-proc bukref::netlist::dummies {prefix type length width} {
+# The dummy strip at each end of a row, every terminal on VSS
+proc bukref::netlist::dummies {prefix row width} {
     set lines {}
-    foreach side {1 2} {
-        lappend lines [format "XD%s_%d VSS VSS VSS %s w=%gu l=%.3fu b=0" $prefix $side $type $width $length]
+    set side 0
+    foreach end [list [lindex $row 0] [lindex $row end]] {
+        lassign $end kind type length
+        lappend lines [format "XD%s_%d VSS VSS VSS %s w=%gu l=%.3fu b=0" $prefix [incr side] $type $width $length]
     }
     return $lines
 }
@@ -176,23 +178,23 @@ proc bukref::netlist::bandgap {sized opamp command} {
     set lines [banner bukref_bandgap.spice "Bandgap reference, M = [dict get $sized M]" $command]
     lappend lines ".include bukref_qarray.spice" ""
 
-    # rppd array: R1, Ra, Rb, Rs and Rp, and a dummy at each end
-    lappend lines ".subckt bukref_rppd_array VREF T A B E1 VSS"
-    set longest 0.0
+    # rppd array: R1, Ra, Rb, Rs and Rp, and the dummies of the laid-out row
+    set width $bukref::resistors::strip_width
+    lassign [bukref::resistors::rows $resistors $width] rppd_row rsil_row
+    lappend lines ".subckt bukref_rppd_array [dict get $bukref::resistors::ports bukref_rppd_array]"
     dict for {name nodes} $rppd_ends {
         set key [expr {$name eq "Rb" ? "Ra" : $name}]
-        lassign [dict get $resistors $key] type count length width
+        lassign [dict get $resistors $key] type count length
         lappend lines {*}[chain $name {*}$nodes $type $count $length $width VSS]
-        set longest [expr {max($longest, $length)}]
     }
-    lappend lines {*}[dummies P [lindex [dict get $resistors Rp] 0] $longest [lindex [dict get $resistors Rp] 3]]
+    lappend lines {*}[dummies P $rppd_row $width]
     lappend lines ".ends bukref_rppd_array" ""
 
     # rsil row: R2 and a dummy at each end
-    lassign [dict get $resistors R2] type count length width
-    lappend lines ".subckt bukref_rsil_row B E2 VSS"
+    lassign [dict get $resistors R2] type count length
+    lappend lines ".subckt bukref_rsil_row [dict get $bukref::resistors::ports bukref_rsil_row]"
     lappend lines {*}[chain R2 B E2 $type $count $length $width VSS]
-    lappend lines {*}[dummies S $type $length $width]
+    lappend lines {*}[dummies S $rsil_row $width]
     lappend lines ".ends bukref_rsil_row" ""
 
     lappend lines ".subckt bukref_opamp VDD VSS INN INP OUT PB"

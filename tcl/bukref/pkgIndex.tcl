@@ -15,6 +15,8 @@ package ifneeded bukref 0.1 [list apply {{dir} {
     source [file join $dir explore.tcl]
     source [file join $dir qarray.tcl]
     source [file join $dir tiler.tcl]
+    source [file join $dir resistors.tcl]
+    source [file join $dir strips.tcl]
     source [file join $dir measure.tcl]
     source [file join $dir ringdown.tcl]
     source [file join $dir netlist.tcl]

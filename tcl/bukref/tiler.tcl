@@ -5,7 +5,7 @@
 # cell, and are wired above Metal2.
 
 namespace eval bukref::tiler {
-    namespace export npn_array
+    namespace export npn_array pin
 
     # Pitch of the kit's npn13G2 cell, um
     variable pitch_x 6.7
@@ -17,12 +17,12 @@ namespace eval bukref::tiler {
     variable bottom -3.33
     variable top     3.78
 
-    # Metal3 tracks and via2 cuts, about each unit's origin, um
+    # Metal3 tracks and the two via2 cuts of a unit, about its origin, um
     variable track_e1    {0.95 1.65}
     variable track_e2    {2.15 2.85}
     variable via2_e1     {1.20 1.40}
     variable via2_e2     {2.40 2.60}
-    variable via2_y      {1.90 2.10}
+    variable via2_y      {1.90 2.60}
 
     # Metal4 buses and the VSS straps, um
     variable bus_gap     1.0
@@ -33,6 +33,18 @@ namespace eval bukref::tiler {
 proc bukref::tiler::paint_um {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+# A port label over a rectangle of its metal, which Magic writes to GDS as a
+# pin shape (datatype 2) with its text; a label of zero area gives the text
+# alone
+proc bukref::tiler::pin {name layer x1 y1 x2 y2 index} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "pin $name: empty rectangle ($x1, $y1) ($x2, $y2)"
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make $index
 }
 
 # Via3 cuts along the overlap of a track and a bus
@@ -156,17 +168,10 @@ proc bukref::tiler::npn_array {m cell} {
     paint_um metal2 [expr {$array_right - $strap_width}] $array_bottom $array_right $array_top
 
     # Ports
-    set ports [list \
-        E1  metal4 [expr {($e1_left + $e1_right) / 2.0}] [expr {($e1_bus_bottom + $e1_bus_top) / 2.0}] \
-        E2  metal4 [expr {($e2_left + $e2_right) / 2.0}] [expr {($e2_bus_bottom + $e2_bus_top) / 2.0}] \
-        VSS metal2 [expr {$array_left + $strap_width / 2.0}] [expr {($array_bottom + $array_top) / 2.0}]]
-    set index 1
-    foreach {name layer x y} $ports {
-        box values ${x}um ${y}um ${x}um ${y}um
-        label $name FreeSans 0.3um 0 0 0 c $layer
-        port make $index
-        incr index
-    }
+    set strap_right [expr {$array_left + $strap_width}]
+    pin E1  metal4 $e1_left $e1_bus_bottom $e1_right $e1_bus_top 1
+    pin E2  metal4 $e2_left $e2_bus_bottom $e2_right $e2_bus_top 2
+    pin VSS metal2 $array_left $array_bottom $strap_right $array_top 3
 
     select top cell
     return [list [expr {$array_right - $array_left}] [expr {$e1_bus_top - $e2_bus_bottom}]]
