@@ -64,11 +64,11 @@ opamp: netlist
 # Step 5: layout
 # ------------------------------------------------------------------------------
 
-CELLS = bukref_qarray bukref_rppd_array bukref_rsil_row
+CELLS = bukref_qarray bukref_rppd_array bukref_rsil_row bukref_opamp bukref_startup
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-$(CELLS:%=build/gds/%.gds) build/netlist/bukref_qarray.spice: build/size/bandgap.tcl $(LEAVES) $(TOOL) layout/extblock.py
+$(CELLS:%=build/gds/%.gds) build/netlist/bukref_qarray.spice: build/size/bandgap.tcl build/size/opamp.tcl $(LEAVES) $(TOOL) layout/extblock.py
 	$(BUKREF) layout --spec $(SPEC)
 
 # The project's own scripts for LU.b and the wide-line spacing rules, on

@@ -86,8 +86,10 @@ pending test or run comes with the part named, and its row stands in signoff/pen
      - The own LU.b script (``checks/lu_b.py``) runs in ``make test`` on every built cell, and
        its tests (``tests/rules.test``) hold a bare kit npn13G2 that passes with 0 violations and
        N+ areas 20.000 um (passes) and 20.005 um (fails) from a tie. It reports 0 violations on
-       bukref_qarray, bukref_rppd_array and bukref_rsil_row. The guard-ring [[fault]] entry is
-       pending until the guard rings of the MOS groups are drawn.
+       bukref_qarray, bukref_rppd_array, bukref_rsil_row, bukref_opamp and bukref_startup. The
+       [[fault]] entry guard_ring leaves out the n-well tie ring of the op-amp's cascode PMOS
+       group, its only tie, and fails lvs of bukref_opamp through the floating well. The own LU.b
+       script does not see that deletion, because it measures N+ outside an n-well.
    * - 8
      - sigma(VREF) came to about 10.5 mV at M = 16.
      - medium

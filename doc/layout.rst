@@ -40,6 +40,16 @@ The cells built so far are listed below, with the area of each from the sign-off
      - 9.60 x 31.08
      - 300.81
      - B, E2 (Metal2), VSS (Metal1)
+   * - bukref_opamp
+     - netlist/bukref_bandgap.spice
+     - 331.50 x 317.37
+     - 105,749
+     - VDD, VSS, INN, INP, OUT, PB (Metal3)
+   * - bukref_startup
+     - netlist/bukref_bandgap.spice
+     - 36.36 x 28.82
+     - 1,089.3
+     - VDD, VSS, VREF, B, PB (Metal3)
 
 Every port is a pin shape of the port's metal (layer/2 in the GDS) with its text label, so the LEF
 step can take the pins from the cell.
@@ -156,3 +166,142 @@ stepping within sign-off's time-out, while either array alone with resistance co
 6 s (ngspice run once on the sign-off decks, outside CI). Extracted with resistance in a trial
 sign-off run, the rppd array put 11.8 ohm (VREF), 13.7 ohm (B), 14.7 ohm (E1), 3.6 ohm (A) and
 0.8 ohm (T) between the pins and the strips, at most 0.15 % of the resistor it feeds.
+
+7 MOS units, rings and the MIM capacitor
+========================================
+
+The leaf cells ``bukref_sg13_hv_pmos_unit``, ``bukref_sg13_hv_nmos_unit``, ``bukref_ptap_ring``,
+``bukref_ntap_ring`` and ``bukref_cmim_unit`` were drawn once by ``layout/leaf/draw_units.tcl``.
+Each MOS unit comes from the kit's Magic generator at the smallest thick-oxide size (0.3 um wide,
+0.45 um long), with one gate contact on top and no vias, flattened and centred on its gate. A
+0.3 um Metal1 strap runs down from the drain and from the source and one runs up from the gate. The
+rings are 0.8 um bands of thick-oxide tie diffusion with contacts and Metal1, the n-well ring in
+an n-well 0.7 um wider on every side. The MIM leaf is the generator's cap_cmim at 2 x 2 um without
+a guard ring. As with the resistor strips, the tiler stretches each leaf from its middle to the
+unit's gate width and length, the ring's inner size or the capacitor's side, and checks the
+stretched gate and capacitor against the size asked. No lv device is drawn, because the block has
+none.
+
+8 MOS groups
+============
+
+The devices of the op-amp and the start-up fall into groups of one model, finger width and length,
+each a cell of its own. A group is a map of single-finger units in rows. Each row has a channel of
+Metal2 tracks above it for the gates and one below it for the drains and sources, each strap
+meeting its net's track through a Via1 cut, and every track runs out to the group's right side,
+where its pin is drawn. A tie strip of the group's tie diffusion and Metal1 runs across the group
+between every two rows and meets the ring at both ends, and a tie ring closes the group: an n-well
+tie ring to VDD around every PMOS group, over one n-well, and a substrate-tie ring to VSS around
+every NMOS group. A group that holds more than one unit has a dummy unit at each end of every row,
+with all its terminals on the body. The groups of this tree are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Unit W x L (um)
+     - Rows
+     - Units, dummies
+     - Devices
+   * - bukref_opamp_MP1MP2
+     - 9.20 x 4
+     - 6
+     - 32, 28
+     - MP1, MP2
+   * - bukref_opamp_MN1MN2
+     - 4.60 x 32
+     - 4
+     - 8, 16
+     - MN1, MN2
+   * - bukref_opamp_MM1MM2
+     - 9.19 x 16
+     - 4
+     - 8, 16
+     - MM1, MM2
+   * - bukref_opamp_pmos_4p120_4p000
+     - 4.12 x 4
+     - 4
+     - 48, 8
+     - MPA, MPB, MBS, MPN, MPCN, MPT, ML
+   * - bukref_opamp_nmos_4p670_4p000
+     - 4.67 x 4
+     - 1
+     - 4, 2
+     - MNA, MNR, MC1, MC2
+   * - bukref_opamp_nmos_4p600_32p000
+     - 4.60 x 32
+     - 1
+     - 4, 2
+     - MNB, MNCP
+   * - bukref_opamp_pmos_5p500_4p000
+     - 5.50 x 4
+     - 1
+     - 4, 2
+     - MPC1, MPC2
+   * - bukref_opamp_nmos_7p690_2p000
+     - 7.69 x 2
+     - 1
+     - 3, 2
+     - MD
+   * - four single units
+     - 0.30 x 100, 1 x 10, 0.87 x 16, 2.48 x 16
+     - 1
+     - 1, 0
+     - MBD, MBI, MNCN, MPCP
+   * - bukref_startup groups
+     - 4.12 x 4, 6.37 x 4, 0.50 x 10
+     - 1
+     - 1, 0 each
+     - MSU, MSN, MSI
+
+In every single-row group the ring is the only tie of its devices, and no tie of another group lies
+within its n-well. The guard-ring fault below leaves out such a ring. In the groups of more than one
+row, the tie strips between the rows are ties too.
+
+9 Matched pairs in common centroid
+==================================
+
+The input pair MP1 and MP2, the NMOS sinks MN1 and MN2 and the top mirror MM1 and MM2 are each
+drawn in two-dimensional common centroid from 16, 4 and 4 units per device (the op-amp step rounds
+their finger counts up to whole groups of four). Each pair of rows reads ABBA repeated over BAAB
+repeated, and a ring of dummy units surrounds the array. The input pair's map is given below, top
+row first, with A for MP1 and B for MP2.
+
+::
+
+    DDDDDDDDDD
+    DBAABBAABD
+    DABBAABBAD
+    DBAABBAABD
+    DABBAABBAD
+    DDDDDDDDDD
+
+The tiler refuses a map whose two halves differ in centroid (``bukref::pairs::check_map``), so
+the centroids of the halves are equal in x and y. The channel order of each pair's own nets swaps
+from one row to the next, so that the straps and tracks of the two halves add up to the same
+length on Metal1 and on Metal2, and the tiler refuses a group whose halves differ by more than
+1e-6 um on either layer. The joins from the group's pins to the cell's trunks differ between the
+halves by the pitch of the trunks.
+
+10 Op-amp and start-up cells
+============================
+
+A block cell stands its groups, the bias npn (one unit at the centre of eight, drawn by the npn
+tiler with its dummy ring), the resistor strips of the bias and the zero (one row, drawn by the
+resistor tiler with every pin on its right side) and the Miller capacitor in two columns, the
+tallest first, each to the lower column. A bundle of Metal3 trunks, one a net, runs between the
+columns, and the right column is mirrored so that its pins face the bundle. The left column's pins
+join their trunks on their own layer, and the right column's rise to Metal4 to cross the bundle.
+The nets that drop from Metal4 or above on the left take the leftmost trunks, so that the right
+column's Metal4 never crosses them, and the tiler refuses a cell in which wiring of two nets above
+Metal3 comes within 0.5 um. The ports are Metal3 pins at the top of their trunks.
+
+11 Guard-ring fault
+===================
+
+The fault guard_ring leaves out the n-well tie ring of the op-amp's cascode PMOS group (MPC1 and
+MPC2, one row of four units and two dummies). On a patched copy, run once outside CI with
+``bin/bukref layout`` and ``signoff run signoff/bandgap.toml --only lvs,drc``, lvs of bukref_opamp
+failed with a floating well holding the bodies of two PMOS devices, and drc failed LU.a. The
+project's own LU.b script measures N+ outside an n-well and so does not see this deletion.
+

@@ -331,7 +331,12 @@ mismatch budget is chosen.
 tables of ``kit/sg13g2.tcl``, and writes them to ``build/size/opamp.tcl``. Every width comes from
 the current density at typical and 27 C for the length and overdrive of the device's group.
 Mirrors are fingers of one unit, so their ratios are whole numbers, and no finger is wider than
-10 um. All MOS devices are thick-oxide, so sg13_lv_nmos is not used.
+10 um. All MOS devices are thick-oxide, so sg13_lv_nmos is not used. The input pair, the sinks and
+the top mirror will be laid out in common-centroid groups of four single-finger units (ABBA over
+BAAB), so each of their finger counts is raised to a multiple of four. The finger width is then
+the value on the 0.01 um grid nearest the same total width, and it is rounded up where the total
+would fall below the area that the input sigma chose. MNB and MNCP keep the finger of the sinks
+at half their count.
 
 The op-amp is a folded cascode. Its PMOS input pair takes A at the gate of the device whose drain
 feeds the diode side of the cascoded PMOS mirror, so A is the inverting input. NMOS sinks fold
@@ -367,12 +372,12 @@ The groups and their rules are given below. Currents are at 27 C, in units of I/
      - Length
      - Rule
    * - Input pair
-     - MP1, MP2, 15 fingers of 9.81 um
+     - MP1, MP2, 16 fingers of 9.20 um
      - 1 unit each
      - 4 um
      - area from the input sigma (below), weak inversion
    * - Sinks
-     - MN1, MN2, 2 fingers of 9.19 um; master MNB
+     - MN1, MN2, 4 fingers of 4.60 um; master MNB, 2 fingers
      - 2 units each
      - 32 um
      - area from the input sigma at an overdrive of 0.25 V
@@ -423,10 +428,11 @@ gm to the pair's. The kit's mismatch library gives 4.5 and 7 mV um for the delvt
 NMOS devices. The pair's gm/ID is taken at the tables' lowest overdrive of 0.05 V, which is below
 its weak-inversion value and so does not understate the other devices' share. The three areas are
 raised together in steps of 1.25 from the sizing's 240.9 um2 until the input sigma meets the
-sizing's 0.563 mV. That took 2.44 times, and the model then gives 0.382 mV. The sizing's own
-estimate of section 4 left out the top mirror and took the pair at 0.15 V of overdrive. With
-that estimate's areas, a first sign-off run gave a sigma of 0.81 mV for VB - VA over the 40
-samples, against 0.89 mV from this model.
+sizing's 0.563 mV. That took 2.44 times, and the model then gives 0.382 mV. The groups of four
+add 0.03 % to the pair's area and 0.1 % to the sinks', which that figure leaves out. The
+sizing's own estimate of section 4 left out the top mirror and took the pair at 0.15 V of
+overdrive. With that estimate's areas, a first sign-off run gave a sigma of 0.81 mV for VB - VA
+over the 40 samples, against 0.89 mV from this model.
 
 10 Op-amp bench
 ===============
@@ -434,7 +440,8 @@ samples, against 0.89 mV from this model.
 ``benches/opamp.sp`` holds the op-amp alone. Its non-inverting input sits at 0.6 V, its
 inverting input follows OUT at DC through a large inductor, so that OUT rests at 1.2 V, and a
 resistor draws the core's demand of 2I + Ip from OUT. ``make opamp`` (``bin/bukref opamp``) runs
-it at the three corners of the specification and three temperatures. Its figures are given below.
+it at the three corners of the specification and three temperatures. Its figures below are from
+a run on the tree of this text, with the matched devices in groups of four.
 The offset is the input difference at the operating point, and gain, unity-gain frequency and
 phase are those of the open loop with 5 pF on OUT.
 
@@ -449,31 +456,59 @@ phase are those of the open loop with 5 pF on OUT.
      - Phase there (deg)
    * - tt
      - -40, 27, 125 C
-     - 0.0125, 0.0122, 0.0149
-     - 113.4, 115.9, 106.1
+     - 0.0127, 0.0125, 0.0152
+     - 113.3, 115.8, 105.7
      - 482, 520, 522
-     - 45.6, 53.5, 56.2
+     - 45.6, 53.5, 56.3
    * - slow
      - -40, 27, 125 C
-     - 0.0036, 0.0035, 0.0063
-     - 106.0, 114.0, 109.8
+     - 0.0038, 0.0037, 0.0065
+     - 105.7, 113.9, 109.5
      - 304, 424, 434
      - 32.6, 53.6, 57.4
    * - fast
      - -40, 27, 125 C
-     - 0.0448, 0.0447, 0.0460
-     - 112.6, 115.4, 99.4
+     - 0.0451, 0.0450, 0.0464
+     - 112.5, 115.3, 99.0
      - 606, 628, 623
      - 47.9, 52.9, 55.1
 
 The systematic offset stays below 0.05 mV, against the 0.15 mV that the plan allows, and the gain
-is at least 99 dB, against 80 dB. With the loop factor of 0.0764 the loop crosses over near
+is at least 98.9 dB, against 80 dB. With the loop factor of 0.0764 the loop crosses over near
 23 to 48 kHz. The phase at the op-amp's own unity gain is that of a follower and is not the loop's
 phase margin, which the stability bench of a later step measures. The low 32.6 degrees at slow
 and -40 C comes from the pole of the top mirror's gates, whose area the input sigma sets.
 ``tests/opamp.test`` compares the offset at tt and 27 C with VB - VA of the whole block, and the
 unity-gain frequency with gm / (2 pi Cc) and half of it, where the mirror pole has taken half of
 the pair's current.
+
+The same bench was run once on the extracted op-amp cell at tt, with
+``signoff extract signoff/bandgap.toml bukref_opamp`` and then
+``bin/bukref opamp --extracted build/extracted/bukref_opamp.spice``. The extraction holds the
+wiring's capacitance, not its resistance. Its figures stand beside the schematic's below. The
+pair's gm is not probed on the extracted cell, whose devices lose their schematic names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt at -40, 27, 125 C
+     - Offset (mV)
+     - Gain (dB)
+     - Unity gain (kHz)
+     - Phase there (deg)
+   * - Schematic
+     - 0.0127, 0.0125, 0.0152
+     - 113.3, 115.8, 105.7
+     - 482, 520, 522
+     - 45.6, 53.5, 56.3
+   * - Extracted cell
+     - 0.0127, 0.0125, 0.0152
+     - 113.2, 115.7, 105.7
+     - 476, 513, 514
+     - 41.9, 49.8, 52.7
+
+The systematic offset and the gain do not move, because wiring capacitance leaves the operating
+point alone. The wiring lowers the unity gain by 1.4 % and the phase there by 3.6 to 3.7 degrees.
 
 11 The block on its schematic
 =============================
@@ -503,7 +538,7 @@ for the layout of the block.
      - 24.2 ppm/C at slow
    * - prediction
      - 3 mV
-     - 0.16 mV at tt
+     - 0.17 mV at tt
    * - line_reg
      - 2 mV
      - 0.54 mV at fast and -40 C
@@ -512,16 +547,16 @@ for the layout of the block.
      - 47.0 uA at fast and 125 C
    * - vref_27c_mc
      - 1.17 to 1.23 V
-     - 1.1881 to 1.2156 V
+     - 1.1851 to 1.2199 V
    * - vref_sigma
      - 12 mV
-     - 7.85 mV
+     - 7.87 mV
    * - tc_box_mc
      - 40 ppm/C
-     - 31.2 ppm/C (sample 6)
+     - 32.5 ppm/C (sample 15)
    * - line_reg_mc
      - 2 mV
-     - 0.67 mV (sample 25)
+     - 0.69 mV (sample 25)
    * - idd_3v3_mc
      - 50 uA
      - 36.7 uA (sample 10)
@@ -539,8 +574,9 @@ VREF highest at 22.8 C and lowest at 105.4 C, where the sign-off form's coarser 
 
 The supply current at fast and 125 C has 3.0 uA of margin, against the 40.7 uA that section 5
 predicts, because the bias, its start-up and the cascode gate diodes draw 6.3 uA more than the
-6 uA allowance. The sigma of VREF is 7.85 mV against the 8.50 mV target, and the input offset of
-the op-amp, taken as VB - VA at 27 C in each sample of the same run, has a sigma of 0.32 mV
+6 uA allowance. The sigma of VREF is 7.87 mV against the 8.50 mV target, and the input offset of
+the op-amp, taken as VB - VA at 27 C in each sample of the run made before the matched devices
+took whole groups of four units, has a sigma of 0.32 mV
 against the 0.38 mV that section 9 predicts, and no sample is beyond 1 mV.
 
 A DC sweep of this loop needed three measures before every sample converged in seconds. At
@@ -576,7 +612,8 @@ a second estimate of the margin from its ring-down.
 The table below gives the worst figure of each row from ``signoff run signoff/bandgap.toml`` on
 the tree of this text, at tt, slow and fast, at the temperatures of each row, and over 40
 mismatch samples at tt for the rows so marked. phase_margin and startup_release are judged on
-the assembled benches, whose only laid-out cell is the npn array.
+the assembled benches. The figures of both below come from the run in which only the npn array
+was laid out; the last paragraph of this section gives them with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +626,7 @@ the assembled benches, whose only laid-out cell is the npn array.
      - 52.8 dB at fast and 27 C (76.8 dB at slow and -40 C)
    * - psrr_1k_mc
      - at least 45 dB
-     - 61.6 dB (sample 25)
+     - 61.5 dB (sample 25)
    * - npn_junction
      - 1.2 V
      - 0.77 V at slow and -40 C
@@ -601,7 +638,7 @@ the assembled benches, whose only laid-out cell is the npn array.
      - 1.1932 to 1.2092 V
    * - vref_final_mc
      - 1.17 to 1.23 V
-     - 1.1881 to 1.2156 V
+     - 1.1850 to 1.2199 V
    * - startup_release
      - 1.10 to 1.30 V, offset forced to 3 sigma
      - 1.1710 V (fast, -3 sigma, 125 C) to 1.2313 V (slow, +3 sigma, 125 C)
@@ -610,7 +647,7 @@ the assembled benches, whose only laid-out cell is the npn array.
      - 66.4 deg at fast, -40 C and 100 pF, 83.7 deg with no load
    * - startup_time
      - 50 us, stretch
-     - 41.4 us at slow and -40 C
+     - 41.6 us at slow and -40 C
 
 A forced offset of 1.69 mV moves VREF by 22 mV, 1/beta times the offset, and every one of the
 12 forced runs ends regulated, so the core start-up has released past the point where an
@@ -632,3 +669,14 @@ turned NaN. The AC benches therefore start with gmin stepping (``noopiter``), wh
 all 107. The start-up benches start from every net at 0 V (``uic``), as the supply does, because
 the operating point of the unpowered block is singular at 125 C, and they set no node shunts,
 because with them the transient stalled at ff and 125 C.
+
+With the npn array, both resistor arrays, the op-amp and the start-up extracted (capacitance only,
+but the rsil row with resistance too), the assembled benches give startup_release 1.1719 to
+1.2320 V, and the stab bench 65.8 deg worst, at fast, -40 C and 100 pF, in 16 of its 18 runs
+(``make test`` on the tree of the op-amp's layout). At fast and 27 C, with both loads, the
+operating point did not finish: gmin stepping again met the NaN of the HBT self-heating. Run once
+outside CI on the same decks, rshunt of 1e9, gmin of 1e-10, the KLU solver, transient operating
+points (``optran``) and a nodeset of every net of the op-amp from the schematic's operating point
+each finished some of these runs and lost others, so none was taken. The row stands in
+``signoff/pending`` with these figures.
+

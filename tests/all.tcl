@@ -6,48 +6,53 @@
 
 package require tcltest 2.5
 
-set here [file dirname [file normalize [info script]]]
-set results ""
-set pattern *.test
+# The results file is kept in a namespace of its own, because the test
+# files run at global level and may set any global name
+namespace eval ::all {
+    variable here [file dirname [file normalize [info script]]]
+    variable results ""
+    variable pattern *.test
+}
 while {[lindex $argv 0] in {-results -file}} {
     set argv [lassign $argv option value]
     if {$option eq "-results"} {
-        set results $value
+        set ::all::results [file normalize $value]
     } else {
-        set pattern $value
+        set ::all::pattern $value
     }
 }
 
-tcltest::configure -testdir $here -singleproc 1 {*}$argv
+tcltest::configure -testdir $::all::here -singleproc 1 {*}$argv
 
 # Totals over all files, taken before each file resets its counters
-set total(Passed) 0
-set total(Failed) 0
-set total(Skipped) 0
+set ::all::total(Passed) 0
+set ::all::total(Failed) 0
+set ::all::total(Skipped) 0
 proc tcltest::cleanupTestsHook {} {
     foreach kind {Passed Failed Skipped} {
-        incr ::total($kind) $tcltest::numTests($kind)
+        incr ::all::total($kind) $tcltest::numTests($kind)
     }
 }
 
-set files [lsort [glob -nocomplain -directory $here $pattern]]
-if {[llength $files] == 0} {
-    puts "no test file matches $pattern"
-    incr total(Failed)
+set ::all::files [lsort [glob -nocomplain -directory $::all::here $::all::pattern]]
+if {[llength $::all::files] == 0} {
+    puts "no test file matches $::all::pattern"
+    incr ::all::total(Failed)
 }
-foreach file $files {
+foreach file $::all::files {
     if {[catch {source $file} message]} {
         puts "error in $file: $message"
-        incr total(Failed)
+        incr ::all::total(Failed)
     }
 }
 
 # A skipped case is counted as failed, because nothing may be skipped silently
-incr total(Failed) $total(Skipped)
-puts "cases: $total(Passed) passed, $total(Failed) failed ($total(Skipped) of them skipped)"
-if {$results ne ""} {
-    set channel [open $results a]
-    puts $channel "cases $total(Passed) $total(Failed)"
+incr ::all::total(Failed) $::all::total(Skipped)
+puts [format "cases: %d passed, %d failed (%d of them skipped)" \
+    $::all::total(Passed) $::all::total(Failed) $::all::total(Skipped)]
+if {$::all::results ne ""} {
+    set channel [open $::all::results a]
+    puts $channel "cases $::all::total(Passed) $::all::total(Failed)"
     close $channel
 }
-exit [expr {$total(Failed) > 0}]
+exit [expr {$::all::total(Failed) > 0}]

@@ -14,7 +14,7 @@ set usage [join {
     {       bukref explore [--spec FILE] [--kit FILE]}
     {       bukref layout [--spec FILE]}
     {       bukref netlist [--spec FILE]}
-    {       bukref opamp [--spec FILE]}
+    {       bukref opamp [--spec FILE] [--extracted FILE]}
     {       bukref measure tc [--dir FOLDER] [--predicted FILE]}
     {       bukref measure startup [--dir FOLDER]}
     {       bukref measure stab [--dir FOLDER]}

@@ -73,6 +73,102 @@ test matched-3 {an allowance no area can meet is refused} -body {
     bukref::opamp::matched $kit [dict replace $sized sigma_opamp_input 1e-6] [dict get $amp unit]
 } -returnCodes error -match glob -result {no area of the input pair, sinks and mirror up to * times the sizing's meets 0.001 mV at the input}
 
+# ------------------------------------------------------------------------------
+# Common-centroid groups
+# ------------------------------------------------------------------------------
+# Each device of a matched pair is drawn in groups of four single-finger units.
+
+test grouped-1 {counts of 4 and 8 stay, 5 and 9 just past them take the next group} -body {
+    lmap count {4 5 8 9} {lindex [bukref::opamp::grouped 36.0 36.0 $count] 1}
+} -result {4 8 8 12}
+
+test grouped-2 {a count of 6 is rounded to 8 and one of 1 to 4} -body {
+    list [bukref::opamp::grouped 18.38 18.38 6] [bukref::opamp::grouped 9.19 9.19 1]
+} -result {{2.3 8} {2.3 4}}
+
+test grouped-3 {the finger takes the grid width nearest the same total} -body {
+    bukref::opamp::grouped 147.15 147.15 15
+} -result {9.2 16}
+
+test grouped-4 {a nearest width below the least is rounded up, one above it is kept} -body {
+    list [bukref::opamp::grouped 18.37 18.37 2] [bukref::opamp::grouped 18.37 18.30 2]
+} -result {{4.6 4} {4.59 4}}
+
+test grouped-5 {a total below the least is raised to reach it} -body {
+    bukref::opamp::grouped 18.30 18.37 4
+} -result {4.6 4}
+
+test grouped-6 {a garbled, zero or fractional count is refused} -body {
+    lmap count {6x 0 2.5} {
+        catch {bukref::opamp::grouped 18.38 18.38 $count} message
+        set message
+    }
+} -result {{a matched device needs a whole finger count of 1 or more, not '6x'} {a matched device needs a whole finger count of 1 or more, not '0'} {a matched device needs a whole finger count of 1 or more, not '2.5'}}
+
+# Rows of the sizing by name: finger width, length and count
+proc geometry {amp names} {
+    set found {}
+    foreach row [dict get $amp devices] {
+        lassign $row name - - - - - - width length count
+        if {$name in $names} {
+            dict set found $name [list $width $length $count]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no device $name in the sizing"
+        }
+    }
+    return $found
+}
+
+test centroid-1 {every matched device is whole groups of four, each pair of one finger and length} -body {
+    set devices [geometry $amp {MP1 MP2 MN1 MN2 MM1 MM2}]
+    lmap {first second} {MP1 MP2 MN1 MN2 MM1 MM2} {
+        lassign [dict get $devices $first] width length count
+        list [expr {$count >= 4 && $count % 4 == 0}] [expr {[dict get $devices $second] eq [dict get $devices $first]}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test centroid-2 {MNB and MNCP hold half the count of MN1 in its finger and length} -body {
+    set devices [geometry $amp {MN1 MNB MNCP}]
+    lassign [dict get $devices MN1] width length count
+    lmap name {MNB MNCP} {
+        expr {[dict get $devices $name] eq [list $width $length [expr {$count / 2}]]}
+    }
+} -result {1 1}
+
+test centroid-3 {no matched device falls below the area that the loop chose} -body {
+    set chosen [bukref::opamp::matched $kit $sized [dict get $amp unit]]
+    set devices [geometry $amp {MP1 MN1 MM1}]
+    set least [list MP1 [expr {[dict get $chosen pair_finger] * [dict get $chosen pair_count] * [dict get $chosen pair_length]}] \
+        MN1 [expr {[dict get $chosen sink_width] * [dict get $chosen nl]}] \
+        MM1 [expr {[dict get $chosen mirror_width] * [dict get $chosen mirror_length]}]]
+    lmap {name area} $least {
+        lassign [dict get $devices $name] width length count
+        expr {$width * $count * $length >= $area - 1e-6}
+    }
+} -result {1 1 1}
+
+test centroid-4 {a sizing without MNB is refused by the row reader} -body {
+    geometry [dict create devices [lsearch -all -inline -not -index 0 [dict get $amp devices] MNB]] {MN1 MNB}
+} -returnCodes error -result {no device MNB in the sizing}
+
+test centroid-5 {the committed netlist draws the matched devices in groups of four, MNB and MNCP at half of MN1} -body {
+    set channel [open [file join $root netlist bukref_bandgap.spice] r]
+    set text [read $channel]
+    close $channel
+    set counts {}
+    foreach name {MP1 MP2 MN1 MN2 MM1 MM2 MNB MNCP} {
+        if {![regexp -line "^X$name \\S+ \\S+ \\S+ \\S+ sg13_hv_\\w+ w=\\S+ l=\\S+ ng=(\\d+)\$" $text -> count]} {
+            error "no instance X$name with ng= in the committed netlist"
+        }
+        dict set counts $name $count
+    }
+    list [lmap name {MP1 MP2 MN1 MN2 MM1 MM2} {expr {[dict get $counts $name] % 4 == 0}}] \
+        [lmap name {MNB MNCP} {expr {2 * [dict get $counts $name] == [dict get $counts MN1]}}]
+} -result {{1 1 1 1 1 1} {1 1}}
+
 test load-1 {the load sources the load ratio times I, to a unit} -body {
     expr {abs([dict get $amp load_fingers] * [dict get $amp unit] \
         - [dict get $sized load_ratio] * [dict get $sized core_current]) <= 0.5 * [dict get $amp unit]}

@@ -45,6 +45,35 @@ test figures-4 {a missing log is refused} -body {
     bukref::opamp::bench_figures [file join $runs none.log]
 } -returnCodes error -match glob -result {couldn't open*}
 
+test figures-5 {the extracted run asks for every figure but the pair's gm} -body {
+    regsub {gm_pair_us = \S+\n} $good {} text
+    dict keys [bukref::opamp::bench_figures [write no_gm.log $text] {offset_mv vout_v gain_db ugf_hz phase_deg}]
+} -result {offset_mv vout_v gain_db ugf_hz phase_deg}
+
+# ------------------------------------------------------------------------------
+# Deck of the extracted op-amp
+# ------------------------------------------------------------------------------
+
+set deck_lines {
+    {* bench}
+    {.include /x/netlist/bukref_bandgap.spice}
+    {let gm_pair_us = @n.xamp.xmp1.nsg13_hv_pmos[gm] * 1e6}
+    {print offset_mv vout_v gm_pair_us}
+    {.end}
+}
+
+test extracted-1 {the extracted netlist replaces the block's, and the gm probe goes} -body {
+    bukref::opamp::extracted_deck [join $deck_lines \n] /y/bukref_opamp.spice
+} -result "* bench\n.include /y/bukref_opamp.spice\nprint offset_mv vout_v\n.end"
+
+test extracted-2 {a bench without the probe line is refused} -body {
+    bukref::opamp::extracted_deck [join [lreplace $deck_lines 2 2] \n] /y/bukref_opamp.spice
+} -returnCodes error -result {the op-amp bench no longer has the lines that the extracted run replaces}
+
+test extracted-3 {a missing extracted netlist is refused} -body {
+    bukref::opamp::bench $root ihp-sg13g2 "tests/opamp.test" [file join $runs none.spice]
+} -returnCodes error -match glob -result {*none.spice: no extracted netlist*}
+
 # ------------------------------------------------------------------------------
 # Against a second simulation and a hand calculation
 # ------------------------------------------------------------------------------

@@ -79,7 +79,7 @@ test row-1 {the strips and dummies of a row, EXTBlock over every rppd strip only
     set nets [bukref::resistors::strip_nets $row {R1 {A B}}]
     set size [magic_run row [join [list \
         [list set size [list bukref::strips::row_array small_row $row $nets {A B VSS}]] \
-        {puts "RESULT [eval $size]"} \
+        {puts "RESULT [dict get [eval $size] size]"} \
         [list gds write $gds]] \n]]
     exec klayout -b -r [file join $root layout extblock.py] -rd gds=$gds
     set cells [lmap line [boxes $gds 128/0] {lindex $line 0}]

@@ -38,6 +38,9 @@ namespace eval bukref::opamp {
     variable bias_fraction  0.125
     variable sense_fingers  8
     variable crossover      80e3
+
+    # Units of one common-centroid group (ABBA over BAAB) of a matched pair
+    variable centroid_units 4
 }
 
 # ------------------------------------------------------------------------------
@@ -60,6 +63,23 @@ proc bukref::opamp::fingers {width} {
     variable finger_limit
     set count [expr {max(1, int(ceil($width / $finger_limit - 1e-9)))}]
     set finger [expr {ceil($width / $count * 100.0 - 1e-6) / 100.0}]
+    return [list $finger $count]
+}
+
+# Finger width and count of a matched device drawn in common-centroid
+# groups. The count is raised to whole groups and the finger width put on
+# the 0.01 um grid nearest the same total, or rounded up where that would
+# leave less than the least width that the matched areas need.
+proc bukref::opamp::grouped {total least count} {
+    variable centroid_units
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a matched device needs a whole finger count of 1 or more, not '$count'"
+    }
+    set count [expr {$centroid_units * int(ceil(double($count) / $centroid_units))}]
+    set finger [expr {round($total / $count * 100.0) / 100.0}]
+    if {$finger * $count < $least - 1e-9} {
+        set finger [expr {ceil(max($total, $least) / $count * 100.0 - 1e-6) / 100.0}]
+    }
     return [list $finger $count]
 }
 
@@ -195,8 +215,16 @@ proc bukref::opamp::size {kit sized} {
     set matched [matched $kit $sized $unit]
     dict with matched {}
     set n_unit [expr {ceil($sink_width / 2.0 * 100.0) / 100.0}]
-    set n_fingers [fingers $n_unit]
+    lassign [fingers $n_unit] n_finger n_count
     lassign [fingers $mirror_width] mirror_finger mirror_count
+
+    # Matched pairs in whole common-centroid groups, each at least the
+    # area that the loop chose. MNB and MNCP take half the sinks' count.
+    lassign [grouped [expr {$pair_finger * $pair_count}] [expr {$pair_finger * $pair_count}] $pair_count] \
+        pair_finger pair_count
+    lassign [grouped [expr {2 * $n_count * $n_finger}] $sink_width [expr {2 * $n_count}]] n_finger sink_count
+    set n_count [expr {$sink_count / 2}]
+    lassign [grouped [expr {$mirror_finger * $mirror_count}] $mirror_width $mirror_count] mirror_finger mirror_count
 
     # Output stage: load from the load ratio, driver at the 27 C demand
     set load_fingers [expr {int(round([dict get $sized load_ratio] * $current / $unit))}]
@@ -233,7 +261,6 @@ proc bukref::opamp::size {kit sized} {
     lassign [dict get $weak pull_down] pull_w pull_l
     lassign [dict get $weak injector_b] inject_bw inject_bl
     lassign [dict get $weak injector_c] inject_cw inject_cl
-    lassign $n_fingers n_finger n_count
 
     # Bias and its start-up
     lappend devices [device MNA  opamp sg13_hv_nmos {GN GN NA VSS}    $nb $pl 1 $unit [rule bias_pair overdrive]]
@@ -413,14 +440,29 @@ proc bukref::opamp::bench_deck {models bench corner temp} {
     return "[join $lines \n]\n[join [lrange [split $body \n] 1 end] \n]"
 }
 
+# A bench deck on the extracted op-amp: its netlist in place of the block's,
+# without the pair's gm probe
+proc bukref::opamp::extracted_deck {text extracted} {
+    set count [regsub -line {^\.include \S*bukref_bandgap\.spice$} $text ".include $extracted" text]
+    incr count [regsub -line {^let gm_pair_us = .*\n} $text {} text]
+    incr count [regsub -line {^print offset_mv vout_v gm_pair_us$} $text {print offset_mv vout_v} text]
+    if {$count != 3} {
+        error "the op-amp bench no longer has the lines that the extracted run replaces"
+    }
+    return $text
+}
+
 # Figures of one run's log, or an error naming the log and the figure
-proc bukref::opamp::bench_figures {log} {
+proc bukref::opamp::bench_figures {log {values ""}} {
     variable bench_values
+    if {$values eq ""} {
+        set values $bench_values
+    }
     set channel [open $log r]
     set text [read $channel]
     close $channel
     set figures [dict create]
-    foreach name $bench_values {
+    foreach name $values {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             error "$log: no figure $name"
         }
@@ -429,34 +471,54 @@ proc bukref::opamp::bench_figures {log} {
     return $figures
 }
 
-proc bukref::opamp::bench {root kit command} {
+# extracted: the extracted netlist of bukref_opamp, which then stands in for
+# the schematic's at tt alone. Its devices lose their schematic names, so
+# the pair's gm is not probed there.
+proc bukref::opamp::bench {root kit command {extracted ""}} {
     variable bench_corners
     variable bench_temps
+    variable bench_values
     set paths [bukref::kit::paths $kit]
     set bench [file join $root benches opamp.sp]
     set folder [file join $root build opamp]
+    set corners $bench_corners
+    set values $bench_values
+    if {$extracted ne ""} {
+        if {![file isfile $extracted]} {
+            error "$extracted: no extracted netlist; run signoff extract signoff/bandgap.toml bukref_opamp"
+        }
+        set folder [file join $root build opamp_extracted]
+        set corners [dict create tt [dict get $bench_corners tt]]
+        set values [lsearch -all -inline -not $bench_values gm_pair_us]
+    }
     file delete -force $folder
     set decks {}
     set points {}
-    foreach {name corner} $bench_corners {
+    foreach {name corner} $corners {
         foreach temp $bench_temps {
             set run [file join $folder ${name}_$temp]
             file mkdir $run
             set deck [file join $run opamp.sp]
-            bukref::spec::write_file $deck [bench_deck [dict get $paths models] $bench $corner $temp]
+            set text [bench_deck [dict get $paths models] $bench $corner $temp]
+            if {$extracted ne ""} {
+                set text [extracted_deck $text [file normalize $extracted]]
+            }
+            bukref::spec::write_file $deck $text
             lappend decks $deck
             lappend points $name $temp [file rootname $deck].log
         }
     }
     bukref::ngspice::run $decks [dict get $paths spiceinit]
 
-    set lines [list "# bukref_opamp open loop, from `$command`" \
+    set source [expr {$extracted eq "" ? "" : ", extracted netlist [file tail $extracted]"}]
+    set lines [list "# bukref_opamp open loop, from `$command`$source" \
         [format "# %-6s %5s %10s %8s %10s %8s %10s %9s" corner temp offset_mv vout_v gm_pair_us gain_db ugf_khz phase_deg]]
     foreach {name temp log} $points {
-        set figures [bench_figures $log]
+        set figures [bench_figures $log $values]
         dict with figures {}
-        lappend lines [format "  %-6s %5g %10.4f %8.4f %10.3f %8.2f %10.1f %9.1f" \
-            $name $temp $offset_mv $vout_v $gm_pair_us $gain_db [expr {$ugf_hz / 1e3}] $phase_deg]
+        set gm [expr {[info exists gm_pair_us] ? [format %.3f $gm_pair_us] : "-"}]
+        lappend lines [format "  %-6s %5g %10.4f %8.4f %10s %8.2f %10.1f %9.1f" \
+            $name $temp $offset_mv $vout_v $gm $gain_db [expr {$ugf_hz / 1e3}] $phase_deg]
     }
     set report [file join $folder report.txt]
     bukref::spec::write_file $report "[join $lines \n]\n"

@@ -425,12 +425,15 @@ proc bukref::resistors::split_nets {nets} {
 # ------------------------------------------------------------------------------
 # One end of the row: nets is a list of net names by strip ("" for a strip
 # joined elsewhere, such as a dummy), ports a list of nets that leave at a
-# side. A net spans from its first to its last strip,
-# or to the nearer side for a port, and spans on one track never touch.
-# Returns dict net -> {track left right side}, strips counted from 0 and a
-# side of left, right or "".
+# side. A net spans from its first to its last strip, or to the side for a
+# port (the nearer one, or the side given), and spans on one track never
+# touch. Returns dict net -> {track left right side}, strips counted from 0
+# and a side of left, right or "".
 
-proc bukref::resistors::tracks {nets ports} {
+proc bukref::resistors::tracks {nets ports {side ""}} {
+    if {$side ni {"" left right}} {
+        error "a port leaves at the left or the right side, not '$side'"
+    }
     set last [expr {[llength $nets] - 1}]
     set spans {}
     set index 0
@@ -449,7 +452,7 @@ proc bukref::resistors::tracks {nets ports} {
             continue
         }
         lassign [dict get $spans $port] left right
-        if {$left <= $last - $right} {
+        if {$side eq "left" || ($side eq "" && $left <= $last - $right)} {
             dict set spans $port [list -1 $right left]
         } else {
             dict set spans $port [list $left [expr {$last + 1}] right]

@@ -91,9 +91,11 @@ proc bukref::strips::strip_cell {type length} {
 # ------------------------------------------------------------------------------
 # row: {kind type length} per strip (resistors::rppd_row); nets: {top bottom}
 # per strip (resistors::strip_nets); ports: nets that leave at a side, in
-# port order, VSS among them. Returns the width and height of the cell.
+# port order, VSS among them; side: right to take every port out to the
+# right, else each to its nearer side. Returns a dict with the cell's size,
+# box and pins.
 
-proc bukref::strips::row_array {cell row nets ports} {
+proc bukref::strips::row_array {cell row nets ports {side ""}} {
     variable strap_reach
     variable strap_half
     variable pitch
@@ -138,8 +140,8 @@ proc bukref::strips::row_array {cell row nets ports} {
             lappend bottom_nets [lindex $pair 1]
         }
     }
-    set top_tracks    [bukref::resistors::tracks $top_nets $ports]
-    set bottom_tracks [bukref::resistors::tracks $bottom_nets $ports]
+    set top_tracks    [bukref::resistors::tracks $top_nets $ports $side]
+    set bottom_tracks [bukref::resistors::tracks $bottom_nets $ports $side]
     set top_count 0
     dict for {net track} $top_tracks {
         set top_count [expr {max($top_count, [lindex $track 0] + 1)}]
@@ -168,6 +170,7 @@ proc bukref::strips::row_array {cell row nets ports} {
 
     # Straps out to the tracks, with two via1 cuts each
     set pins {}
+    set ring_side $side
     foreach {sign tracks strip_nets} [list 1 $top_tracks $top_nets -1 $bottom_tracks $bottom_nets] {
         set index 0
         foreach net $strip_nets entry $row {
@@ -187,23 +190,23 @@ proc bukref::strips::row_array {cell row nets ports} {
 
         # The tracks, out through the ring for a port
         dict for {net track} $tracks {
-            lassign $track number left right side
+            lassign $track number left right exit
             set y [expr {$sign * ($first_track + $number * $track_pitch)}]
             set x1 [expr {$left * $pitch - $strap_half}]
             set x2 [expr {$right * $pitch + $strap_half}]
-            if {$side eq "left"} {
+            if {$exit eq "left"} {
                 set x1 $outer_left
-            } elseif {$side eq "right"} {
+            } elseif {$exit eq "right"} {
                 set x2 $outer_right
             }
             bukref::tiler::paint_um metal2 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
-            if {$side ne ""} {
-                set edge [expr {$side eq "left" ? $outer_left : $outer_right - $pin_length}]
+            if {$exit ne ""} {
+                set edge [expr {$exit eq "left" ? $outer_left : $outer_right - $pin_length}]
                 dict set pins $net [list metal2 $edge [expr {$y - $track_width / 2.0}] \
                     [expr {$edge + $pin_length}] [expr {$y + $track_width / 2.0}]]
             }
-            if {$net eq "VSS" && $side ne ""} {
-                set ring_x [expr {$side eq "left" ? $outer_left + $ring_width / 2.0 : $outer_right - $ring_width / 2.0}]
+            if {$net eq "VSS" && $exit ne ""} {
+                set ring_x [expr {$exit eq "left" ? $outer_left + $ring_width / 2.0 : $outer_right - $ring_width / 2.0}]
                 bukref::tiler::paint_um via1 [expr {$ring_x - $via_half_width}] [expr {$y - $via_half_height}] \
                     [expr {$ring_x + $via_half_width}] [expr {$y + $via_half_height}]
             }
@@ -249,8 +252,9 @@ proc bukref::strips::row_array {cell row nets ports} {
 
     # Pins, in port order. VSS without a track is pinned on the ring.
     if {"VSS" in $ports && ![dict exists $pins VSS]} {
-        dict set pins VSS [list metal1 $outer_left [expr {-$pin_length / 2.0}] \
-            [expr {$outer_left + $ring_width}] [expr {$pin_length / 2.0}]]
+        set edge [expr {$ring_side eq "right" ? $outer_right - $ring_width : $outer_left}]
+        dict set pins VSS [list metal1 $edge [expr {-$pin_length / 2.0}] \
+            [expr {$edge + $ring_width}] [expr {$pin_length / 2.0}]]
     }
     set index 1
     foreach port $ports {
@@ -262,5 +266,11 @@ proc bukref::strips::row_array {cell row nets ports} {
     }
 
     select top cell
-    return [list [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}]]
+    set pin_list {}
+    foreach port $ports {
+        lappend pin_list [list $port {*}[dict get $pins $port]]
+    }
+    return [dict create cell $cell pins $pin_list \
+        size [list [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}]] \
+        box [list $outer_left $outer_bottom $outer_right $outer_top]]
 }

@@ -173,8 +173,17 @@ proc bukref::tiler::npn_array {m cell} {
     pin E2  metal4 $e2_left $e2_bus_bottom $e2_right $e2_bus_top 2
     pin VSS metal2 $array_left $array_bottom $strap_right $array_top 3
 
+    # Pins for a cell above: the buses and the middle of the right strap
+    set middle [expr {($array_bottom + $array_top) / 2.0}]
+    set pins [list \
+        [list E1 metal4 $e1_left $e1_bus_bottom $e1_right $e1_bus_top] \
+        [list E2 metal4 $e2_left $e2_bus_bottom $e2_right $e2_bus_top] \
+        [list VSS metal2 [expr {$array_right - $strap_width}] [expr {$middle - 0.25}] $array_right [expr {$middle + 0.25}]]]
+
     select top cell
-    return [list [expr {$array_right - $array_left}] [expr {$e1_bus_top - $e2_bus_bottom}]]
+    return [dict create cell $cell pins $pins \
+        size [list [expr {$array_right - $array_left}] [expr {$e1_bus_top - $e2_bus_bottom}]] \
+        box [list $array_left $e2_bus_bottom $array_right $e1_bus_top]]
 }
 
 # Size of the array, written last so that the caller knows Magic finished

@@ -1,0 +1,112 @@
+# ==============================================================================
+# mosrows.test             Tests of the MOS units, groups and composer in Magic
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require bukref
+
+set folder  [file join $root build test mosrows]
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# Runs Magic on a script in the test folder; returns the lines it printed
+# after RESULT
+proc magic_run {name body} {
+    file mkdir $::folder
+    set script [file join $::folder $name.tcl]
+    set channel [open $script w]
+    puts $channel [join [list \
+        [list lappend auto_path [file join $::root tcl]] \
+        [list package require bukref] \
+        [list addpath [file join $::root layout leaf]] \
+        $body {quit -noprompt}] \n]
+    close $channel
+    set output [exec -ignorestderr magic -dnull -noconsole -rcfile $::magicrc $script 2>@1]
+    return [lmap line [split $output \n] {
+        if {![string match "RESULT *" $line]} continue
+        string range $line 7 end
+    }]
+}
+
+# ------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------
+
+test unit-1 {stretched gates and capacitor have the sizes asked} -body {
+    magic_run units {
+        bukref::units::mos_cell sg13_hv_pmos 9.2 4.0
+        puts "RESULT [lmap v [bukref::units::extent hvpmos] {format %.3f $v}]"
+        bukref::units::mos_cell sg13_hv_nmos 0.3 0.45
+        puts "RESULT [lmap v [bukref::units::extent hvnmos] {format %.3f $v}]"
+        bukref::units::mim_cell 45.6 30.0
+        puts "RESULT [lmap v [bukref::units::extent mimcap] {format %.3f $v}]"
+    }
+} -result {{4.000 9.200} {0.450 0.300} {45.600 30.000}}
+
+test unit-2 {sizes below the leaves and an unknown model are refused} -body {
+    magic_run refused {
+        puts "RESULT [catch {bukref::units::mos_cell sg13_hv_pmos 0.29 4} message] $message"
+        puts "RESULT [catch {bukref::units::mos_cell sg13_hv_nmos 1 0.44} message] $message"
+        puts "RESULT [catch {bukref::units::mos_cell sg13_lv_nmos 1 1} message] $message"
+        puts "RESULT [catch {bukref::units::mim_cell 1.9 5} message] $message"
+        puts "RESULT [catch {bukref::units::ring_cell ptap 1.1 5} message] $message"
+    }
+} -result {{1 a sg13_hv_pmos unit of 0.29 by 4 um is smaller than the leaf's 0.3 by 0.45 um} {1 a sg13_hv_nmos unit of 1 by 0.44 um is smaller than the leaf's 0.3 by 0.45 um} {1 no leaf unit for model 'sg13_lv_nmos'} {1 a MIM capacitor of 1.9 by 5 um is smaller than the leaf's} {1 a ring of inner half size 1.1 by 5 um is smaller than the leaf's}}
+
+# ------------------------------------------------------------------------------
+# A pair's wiring
+# ------------------------------------------------------------------------------
+# The ABBA over BAAB pair with its channel orders swapped from row to row
+# takes equal lengths; with one order for every row it does not.
+
+set pair_map {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}}
+set pair_nets {A {F1 INN TAIL} B {F2 INP TAIL}}
+set swapped {{{INN INP} {F1 F2 TAIL}} {{INP INN} {F2 F1 TAIL}} {{INN INP} {F1 F2 TAIL}} {{INP INN} {F2 F1 TAIL}}}
+set same    {{{INN INP} {F1 F2 TAIL}} {{INN INP} {F1 F2 TAIL}} {{INN INP} {F1 F2 TAIL}} {{INN INP} {F1 F2 TAIL}}}
+
+test pair-1 {swapped orders give equal lengths, one order does not} -body {
+    set outcomes {}
+    foreach {name orders} [list swapped $swapped same $same] {
+        set group [dict create pair {A B} nets $pair_nets]
+        lappend outcomes [magic_run pair_$name [join [list \
+            [list set drawn [list bukref::mosrows::group pair_$name sg13_hv_pmos 2.0 1.0 $pair_map $pair_nets VDD $orders]] \
+            {set drawn [eval $drawn]} \
+            [list set group $group] \
+            {puts "RESULT [catch {bukref::blocks::check_lengths $group [dict get $drawn lengths]} message] $message"}] \n]]
+    }
+    set outcomes
+} -match glob -result {{{0 }} {{1 F1 of A and F2 of B take * and * um of metal1}}}
+
+# ------------------------------------------------------------------------------
+# The composer's check of the wiring above Metal3
+# ------------------------------------------------------------------------------
+# Two fake parts of one Metal1 square each, 30 um high, one in each column.
+# N1 and N3 drop from Metal4 on the left and cross on the right, so N3's
+# trunk lies right of N1's and N1's crossing at y meets N3's left stub at
+# 10 um when they are nearer than 0.5 um.
+
+proc compose_case {crossing_y} {
+    set left [dict create cell left_part box {0 0 10 30} pins [list \
+        {N1 metal4 8 4.75 10 5.25} {N3 metal4 8 9.75 10 10.25}]]
+    set right [dict create cell right_part box {0 0 10 29} pins [list \
+        [list N1 metal2 9 [expr {$crossing_y - 0.25}] 10 [expr {$crossing_y + 0.25}]] \
+        {N3 metal2 9 4.75 10 5.25}]]
+    return [magic_run compose_[string map {. p} $crossing_y] [join [list \
+        {load left_part} {bukref::tiler::paint_um metal1 0 0 1 1} \
+        {load right_part} {bukref::tiler::paint_um metal1 0 0 1 1} \
+        [list set parts [list $left $right]] \
+        {puts "RESULT [catch {bukref::mosrows::compose composed $parts {N1 N3}} message] $message"}] \n]]
+}
+
+test compose-1 {a crossing 0.5 um clear of another net passes, 0.49 um fails} -body {
+    list [compose_case 11.0] [compose_case 10.99]
+} -match glob -result {{{0 *}} {{1 in composed the wiring of * and * above Metal3 meets near *}}}
+
+test compose-2 {the same crossing below the stub, in the other order} -body {
+    list [compose_case 9.0] [compose_case 9.01]
+} -match glob -result {{{0 *}} {{1 in composed the wiring of * and * above Metal3 meets near *}}}
+
+cleanupTests

@@ -71,7 +71,7 @@ The steps follow one order, and no step reads a file that a later one writes.
 | 2 Fits        | `bukref fit`      | `build/kit/sg13g2.tcl`, copied to `kit/` | runs |
 | 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, `build/size/opamp.tcl`, M in `spec/bandgap.tcl` | runs |
 | 4 Netlist     | `bukref netlist`  | `build/netlist/`, `build/benches/`, copied to `netlist/`, `benches/` | runs |
-| 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array, resistor arrays |
+| 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array, resistor arrays, op-amp, start-up |
 | 6 Views       | `bukref views`    | `lef/`, `va/`              | not built yet |
 | 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
 | 8 Datasheet   | `bukref datasheet` | `doc/datasheet.rst`       | not built yet |
@@ -112,9 +112,10 @@ current into VREF of the whole block, and a test compares the margin of its ring
 probe's. These benches are described in `doc/sizing.rst` section 12, and the runs at the
 crossings of the corner ranges in `doc/crossings.rst`.
 
-The layout step tiles the npn array and the two resistor arrays (`bukref_rppd_array` with R1, Ra,
-Rb, Rs and Rp, and `bukref_rsil_row` with R2) in Magic from the leaf cells in `layout/leaf/`, each
-as a cell of its own that sign-off checks alone, and `checks/` holds the project's own KLayout
+The layout step tiles the npn array, the two resistor arrays (`bukref_rppd_array` with R1, Ra,
+Rb, Rs and Rp, and `bukref_rsil_row` with R2), the op-amp with its bias (`bukref_opamp`, its
+matched pairs in common centroid) and the start-up (`bukref_startup`) in Magic from the leaf cells
+in `layout/leaf/`, each as a cell of its own that sign-off checks alone, and `checks/` holds the project's own KLayout
 scripts for the latch-up rule LU.b and the wide-line spacing rules, which `make test` runs on every
 built GDS. The arrays are described in Layout of the arrays, under `doc/`. The layout step also writes the npn
 array's schematic into `build/netlist/`, and sign-off compares it with the committed
@@ -145,8 +146,8 @@ block is not signed off.
 The kit runs, fits, theory code, sizing, the transistor-level netlist and the tc and line benches
 are built. The rows of the tc and line benches are measured on the schematic at every corner and
 over 40 mismatch samples, and stand in `signoff/pending` until the layout of the block is
-extracted. The npn array and the resistor arrays are built, and their drc, lvs and pex pass in
-sign-off. Every other part of
+extracted. The npn array, the resistor arrays, the op-amp and the start-up are built, and their
+drc, lvs and pex pass in sign-off. The top cell that places and wires them is not built yet. Every other part of
 the specification, and every other specification row, stands in `signoff/pending` until it is
 built and met.
 The findings of the plan's design review and the cases of its second review are tracked in
