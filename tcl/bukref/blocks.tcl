@@ -156,11 +156,11 @@ proc bukref::blocks::groups {devices cell} {
 # ------------------------------------------------------------------------------
 # Layout of a block
 # ------------------------------------------------------------------------------
-# Runs inside Magic. opamp: the op-amp sizing (netlist::read_opamp).
+# Runs inside Magic. opamp: the op-amp sizing (netlist::read_opamp). Returns
+# a dict with the cell, its box and its size.
 
 proc bukref::blocks::draw {cell opamp} {
     variable ports
-    variable length_tolerance
 
     set parts {}
     foreach group [groups [dict get $opamp devices] $cell] {
@@ -226,7 +226,9 @@ proc bukref::blocks::draw {cell opamp} {
         }
     }
 
-    return [bukref::mosrows::compose $cell $parts [dict get $ports $cell]]
+    set box [bukref::mosrows::compose $cell $parts [dict get $ports $cell]]
+    lassign $box x1 y1 x2 y2
+    return [dict create cell $cell box $box size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
 }
 
 # The two halves of a pair must be wired with the same length of each layer

@@ -20,14 +20,13 @@ namespace eval bukref::mosrows {
     # Half extent of a leaf unit's diffusion past the gate, um
     variable diffusion 0.565
 
-    # Unit spacing, tracks, ring and pins, um
+    # Unit spacing, tracks, ring gap and pins, um; the ring's band is the
+    # leaf's
     variable unit_gap    1.2
     variable track_width 0.5
     variable track_pitch 1.0
     variable track_gap   0.75
     variable ring_gap    1.0
-    variable ring_band   0.8
-    variable ring_inset  0.22
     variable pin_length  1.0
     variable via_half    0.1
 
@@ -58,10 +57,10 @@ proc bukref::mosrows::group {cell model width length map nets body {orders {}}} 
     variable track_pitch
     variable track_gap
     variable ring_gap
-    variable ring_band
-    variable ring_inset
     variable pin_length
     variable via_half
+    set ring_band $bukref::units::ring_band
+    set ring_inset $bukref::units::ring_inset
 
     set unit [bukref::units::mos_cell $model $width $length]
     set pitch [expr {$length + 2.0 * $diffusion + $unit_gap}]

@@ -510,8 +510,7 @@ proc bukref::opamp::bench {root kit command {extracted ""}} {
     }
     bukref::ngspice::run $decks [dict get $paths spiceinit]
 
-    set source [expr {$extracted eq "" ? "" : ", extracted netlist [file tail $extracted]"}]
-    set lines [list "# bukref_opamp open loop, from `$command`$source" \
+    set lines [list "# bukref_opamp open loop, from `$command`" \
         [format "# %-6s %5s %10s %8s %10s %8s %10s %9s" corner temp offset_mv vout_v gm_pair_us gain_db ugf_khz phase_deg]]
     foreach {name temp log} $points {
         set figures [bench_figures $log $values]

@@ -35,10 +35,6 @@ namespace eval bukref::strips {
     variable pin_length 1.0
 }
 
-proc bukref::strips::strip_name {type length} {
-    return [format "bukref_%s_%s" $type [string map {. p} [format %.3f $length]]]
-}
-
 # ------------------------------------------------------------------------------
 # One strip cell per type and length
 # ------------------------------------------------------------------------------
@@ -54,32 +50,14 @@ proc bukref::strips::strip_cell {type length} {
     if {$length < $leaf_length} {
         error "a $type strip of $length um is shorter than the leaf's $leaf_length um"
     }
-    set name [strip_name $type $length]
+    set name "bukref_${type}_[bukref::units::um_name $length]"
     if {$name in [cellname list allcells]} {
         return $name
     }
-
-    load bukref_${type}_strip
-    select top cell
-    flatten $name
-    load $name
-    set stretch [expr {($length - $leaf_length) / 2.0}]
-    if {$stretch > 0} {
-        box values -20um 0 20um 200um
-        select area
-        stretch n ${stretch}um
-        box values -20um -200um 20um 0
-        select area
-        stretch s ${stretch}um
-        select clear
-    }
+    bukref::units::stretched bukref_${type}_strip $name 0 [expr {$length - $leaf_length}]
 
     # The stretched body must be the strip's length
-    box values -20um -200um 20um 200um
-    select area [dict get $body_types $type]
-    lassign [select bbox] - y1 - y2
-    set drawn [expr {$y2 - $y1}]
-    select clear
+    lassign [bukref::units::extent [dict get $body_types $type]] - drawn
     if {abs($drawn - $length) > 0.0051} {
         error "the $type strip was stretched to $drawn um, not $length um"
     }

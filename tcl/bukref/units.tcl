@@ -7,10 +7,13 @@
 namespace eval bukref::units {
     namespace export mos_cell ring_cell mim_cell
 
-    # Leaf sizes, um: MOS gate width and length, ring outer half size, MIM side
+    # Leaf sizes, um: MOS gate width and length, ring outer half size, band
+    # and contact inset, MIM side
     variable leaf_width  0.3
     variable leaf_length 0.45
     variable ring_half   2.0
+    variable ring_band   0.8
+    variable ring_inset  0.22
     variable mim_side    2.0
 
     # Magic type of each model's gate
@@ -78,8 +81,8 @@ proc bukref::units::mos_cell {model width length} {
 # A tie ring with the given inner half sizes
 proc bukref::units::ring_cell {kind half_x half_y} {
     variable ring_half
-    set band 0.8
-    set inner [expr {$ring_half - $band}]
+    variable ring_band
+    set inner [expr {$ring_half - $ring_band}]
     if {$half_x < $inner - 1e-9 || $half_y < $inner - 1e-9} {
         error "a ring of inner half size $half_x by $half_y um is smaller than the leaf's"
     }
