@@ -185,12 +185,15 @@ proc bukref::blocks::draw {cell opamp} {
         if {[lsort -integer [dict keys $npn]] ne {1 8}} {
             error "the npn devices of $cell are not one unit and eight"
         }
-        set drawn [bukref::tiler::npn_array 1 ${cell}_npn]
+        # The array's labels name the op-amp's nets, never the core's E1
+        # and E2
+        set names [dict create E1 [dict get $npn 8] E2 [dict get $npn 1]]
+        set drawn [bukref::tiler::npn_array 1 ${cell}_npn $names]
         set pins {}
         foreach pin [dict get $drawn pins] {
-            set net [dict get {E1 8 E2 1 VSS VSS} [lindex $pin 0]]
-            if {$net ne "VSS"} {
-                set net [dict get $npn $net]
+            set net [lindex $pin 0]
+            if {[dict exists $names $net]} {
+                set net [dict get $names $net]
             }
             lappend pins [lreplace $pin 0 0 $net]
         }
@@ -226,9 +229,10 @@ proc bukref::blocks::draw {cell opamp} {
         }
     }
 
-    set box [bukref::mosrows::compose $cell $parts [dict get $ports $cell]]
-    lassign $box x1 y1 x2 y2
-    return [dict create cell $cell box $box size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
+    set composed [bukref::mosrows::compose $cell $parts [dict get $ports $cell]]
+    lassign [dict get $composed box] x1 y1 x2 y2
+    return [dict create cell $cell box [dict get $composed box] pins [dict get $composed pins] \
+        size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
 }
 
 # The two halves of a pair must be wired with the same length of each layer

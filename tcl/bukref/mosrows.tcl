@@ -266,7 +266,8 @@ proc bukref::mosrows::ordered {nets order} {
 # trunk a net, the right column mirrored so that its pins face the trunks,
 # and every pin runs on its own layer to its net's trunk. The tallest parts
 # go first, each to the lower column. ports: the cell's ports in order,
-# pinned at the top of their trunks. Returns the cell's box.
+# pinned at the top of their trunks. Returns a dict with the cell's box and
+# the pins of its ports.
 
 proc bukref::mosrows::compose {cell parts ports} {
     variable part_gap
@@ -431,6 +432,7 @@ proc bukref::mosrows::compose {cell parts ports} {
     }
 
     # Trunks, the ports' up to the top with their pins
+    set pins {}
     dict for {net number} $trunks {
         if {![dict exists $spans $net]} {
             error "port $net of $cell reaches no part"
@@ -444,12 +446,14 @@ proc bukref::mosrows::compose {cell parts ports} {
         }
         bukref::tiler::paint_um metal3 [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] $high
         if {$net in $ports} {
-            bukref::tiler::pin $net metal3 [expr {$x - $trunk_width / 2.0}] [expr {$high - $pin_length}] \
-                [expr {$x + $trunk_width / 2.0}] $high [expr {[lsearch $ports $net] + 1}]
+            set pin [list $net metal3 [expr {$x - $trunk_width / 2.0}] [expr {$high - $pin_length}] \
+                [expr {$x + $trunk_width / 2.0}] $high]
+            bukref::tiler::pin {*}$pin [expr {[lsearch $ports $net] + 1}]
+            lappend pins $pin
         }
     }
     set right [expr {[llength $column(1)] ? $right_start + $widest(1) : $bundle_right}]
-    return [list 0 0 $right [expr {$top + $trunk_gap}]]
+    return [dict create box [list 0 0 $right [expr {$top + $trunk_gap}]] pins $pins]
 }
 
 # A square of one layer about a point

@@ -60,7 +60,9 @@ proc bukref::tiler::via3_column {x1 x2 y1 y2} {
 # The npn array
 # ------------------------------------------------------------------------------
 
-proc bukref::tiler::npn_array {m cell} {
+# names: the label of each port, E1, E2 and VSS by default; a cell that
+# holds the array under other nets labels them with those nets' names
+proc bukref::tiler::npn_array {m cell {names {}}} {
     variable pitch_x
     variable pitch_y
     variable left
@@ -168,20 +170,25 @@ proc bukref::tiler::npn_array {m cell} {
     paint_um metal2 [expr {$array_right - $strap_width}] $array_bottom $array_right $array_top
 
     # Ports
+    set label [dict merge {E1 E1 E2 E2 VSS VSS} $names]
     set strap_right [expr {$array_left + $strap_width}]
-    pin E1  metal4 $e1_left $e1_bus_bottom $e1_right $e1_bus_top 1
-    pin E2  metal4 $e2_left $e2_bus_bottom $e2_right $e2_bus_top 2
-    pin VSS metal2 $array_left $array_bottom $strap_right $array_top 3
+    pin [dict get $label E1]  metal4 $e1_left $e1_bus_bottom $e1_right $e1_bus_top 1
+    pin [dict get $label E2]  metal4 $e2_left $e2_bus_bottom $e2_right $e2_bus_top 2
+    pin [dict get $label VSS] metal2 $array_left $array_bottom $strap_right $array_top 3
 
-    # Pins for a cell above: the buses and the middle of the right strap
+    # Pins for a cell above: the buses and the middle of the right strap,
+    # and both straps whole
     set middle [expr {($array_bottom + $array_top) / 2.0}]
     set pins [list \
         [list E1 metal4 $e1_left $e1_bus_bottom $e1_right $e1_bus_top] \
         [list E2 metal4 $e2_left $e2_bus_bottom $e2_right $e2_bus_top] \
         [list VSS metal2 [expr {$array_right - $strap_width}] [expr {$middle - 0.25}] $array_right [expr {$middle + 0.25}]]]
+    set straps [list \
+        [list VSS metal2 $array_left $array_bottom $strap_right $array_top] \
+        [list VSS metal2 [expr {$array_right - $strap_width}] $array_bottom $array_right $array_top]]
 
     select top cell
-    return [dict create cell $cell pins $pins \
+    return [dict create cell $cell pins $pins straps $straps \
         size [list [expr {$array_right - $array_left}] [expr {$e1_bus_top - $e2_bus_bottom}]] \
         box [list $array_left $e2_bus_bottom $array_right $e1_bus_top]]
 }
