@@ -14,6 +14,7 @@ set usage [join {
     {       bukref explore [--spec FILE] [--kit FILE]}
     {       bukref layout [--spec FILE]}
     {       bukref netlist [--spec FILE]}
+    {       bukref views [--spec FILE]}
     {       bukref opamp [--spec FILE] [--extracted FILE]}
     {       bukref measure tc [--dir FOLDER] [--predicted FILE]}
     {       bukref measure startup [--dir FOLDER]}
@@ -47,6 +48,7 @@ foreach {step arguments} {
     explore {explore --out nokit.tcl}
     layout  {layout --kit nokit}
     netlist {netlist --kit nokit}
+    views   {views --kit nokit}
     opamp   {opamp --kit nokit}
     measure {measure tc --spec nokit.tcl}
 } {

@@ -24,5 +24,6 @@ package ifneeded bukref 0.1 [list apply {{dir} {
     source [file join $dir measure.tcl]
     source [file join $dir ringdown.tcl]
     source [file join $dir netlist.tcl]
+    source [file join $dir views.tcl]
     package provide bukref 0.1
 }} $dir]
