@@ -1,8 +1,8 @@
 # ==============================================================================
 # Makefile                 Steps of the bandgap flow
 # ==============================================================================
-# Each step reads only what an earlier one wrote. Steps 6 and 8 (views,
-# datasheet) are not built yet and stand in signoff/pending.
+# Each step reads only what an earlier one wrote. Step 8 (datasheet) and the
+# Verilog-A view of step 6 are not built yet and stand in signoff/pending.
 
 BUKREF  = bin/bukref
 SPEC    = spec/bandgap.tcl
@@ -10,7 +10,7 @@ CONFIG  = signoff/bandgap.toml
 LEAVES  = $(wildcard layout/leaf/*.mag)
 TOOL    = $(wildcard tcl/bukref/*.tcl) $(BUKREF)
 
-.PHONY: all extract fit size explore netlist opamp layout rules signoff test unit commit-views lock clean
+.PHONY: all extract fit size explore netlist opamp layout views rules signoff test unit commit-views lock clean
 
 all: signoff
 
@@ -84,10 +84,24 @@ rules: layout
 	exit $$status
 
 # ------------------------------------------------------------------------------
+# Step 6: views
+# ------------------------------------------------------------------------------
+# The LEF goes to build/lef, where sign-off compares it with the committed
+# copy. make commit-views copies it over. bukref_startup stands in for the
+# top cell until that is laid out.
+
+LEF_CELL = bukref_startup
+
+views: build/lef/$(LEF_CELL).lef
+
+build/lef/$(LEF_CELL).lef: build/gds/$(LEF_CELL).gds build/netlist/bukref_bandgap.spice $(TOOL)
+	$(BUKREF) views --spec $(SPEC)
+
+# ------------------------------------------------------------------------------
 # Step 7: sign-off
 # ------------------------------------------------------------------------------
 
-signoff: fit netlist layout
+signoff: fit netlist layout views
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -104,6 +118,7 @@ test:
 	@tests/stage size    $(BUKREF) size --spec $(SPEC)
 	@tests/stage netlist $(BUKREF) netlist --spec $(SPEC)
 	@tests/stage layout  $(BUKREF) layout --spec $(SPEC)
+	@tests/stage views   $(BUKREF) views --spec $(SPEC)
 	@tests/stage rules   $(MAKE) --no-print-directory rules
 	@tests/stage signoff signoff run $(CONFIG)
 	@tests/tally
@@ -116,12 +131,14 @@ unit:
 # ------------------------------------------------------------------------------
 
 # Copy the rebuilt views over the committed ones, after a deliberate change
-commit-views: fit netlist layout
+commit-views: fit netlist layout views
 	cp build/kit/sg13g2.tcl kit/sg13g2.tcl
 	cp build/netlist/bukref_qarray.spice netlist/bukref_qarray.spice
 	cp build/netlist/bukref_bandgap.spice netlist/bukref_bandgap.spice
 	mkdir -p benches
 	cp build/benches/* benches/
+	mkdir -p lef
+	cp build/lef/$(LEF_CELL).lef lef/
 
 # Copy the locked specification into the project
 lock:

@@ -72,7 +72,7 @@ The steps follow one order, and no step reads a file that a later one writes.
 | 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, `build/size/opamp.tcl`, M in `spec/bandgap.tcl` | runs |
 | 4 Netlist     | `bukref netlist`  | `build/netlist/`, `build/benches/`, copied to `netlist/`, `benches/` | runs |
 | 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array, resistor arrays, op-amp, start-up |
-| 6 Views       | `bukref views`    | `lef/`, `va/`              | not built yet |
+| 6 Views       | `bukref views`    | `build/lef/`, copied to `lef/` | LEF of the start-up cell in place of the top cell; Verilog-A not built yet |
 | 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
 | 8 Datasheet   | `bukref datasheet` | `doc/datasheet.rst`       | not built yet |
 
@@ -121,7 +121,13 @@ built GDS. The arrays are described in Layout of the arrays, under `doc/`. The l
 array's schematic into `build/netlist/`, and sign-off compares it with the committed
 `netlist/bukref_qarray.spice`, as it compares the committed block netlist and benches with the ones
 just written. After a deliberate change, `make commit-views` copies the
-rebuilt kit file, netlists and benches over the committed ones.
+rebuilt kit file, netlists, benches and LEF over the committed ones.
+
+The views step reads a cell's GDS into Magic and writes its LEF with `lef write -hide -pinonly`.
+Each port is a PIN on the drawn pin shape of its label, and every other shape is hidden under one
+obstruction on each layer that the cell uses. The step fails if a port of the cell's subcircuit in
+`build/netlist/bukref_bandgap.spice` has no PIN, and sign-off compares `build/lef/` with the
+committed `lef/`. Until the top cell is laid out, the step writes the LEF of `bukref_startup`.
 
 ## 3 Tools
 
@@ -132,7 +138,7 @@ bukref needs the tools below on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ih
 | Tcl 8.6 with tcllib | the tool itself and its tests |
 | Python 3 with NumPy | the independent box-method evaluation in the tests |
 | ngspice | kit characterisation and benches |
-| Magic | leaf cells, tiling and GDS |
+| Magic | leaf cells, tiling, GDS and LEF |
 | KLayout | the kit's DRC deck and the project's own rule scripts |
 | Netgen | LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
