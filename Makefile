@@ -87,10 +87,9 @@ rules: layout
 # Step 6: views
 # ------------------------------------------------------------------------------
 # The LEF goes to build/lef, where sign-off compares it with the committed
-# copy. make commit-views copies it over. bukref_startup stands in for the
-# top cell until that is laid out.
+# copy. make commit-views copies it over.
 
-LEF_CELL = bukref_startup
+LEF_CELL = bukref_bandgap
 
 views: build/lef/$(LEF_CELL).lef
 

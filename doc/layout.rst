@@ -305,3 +305,66 @@ MPC2, one row of four units and two dummies). On a patched copy, run once outsid
 failed with a floating well holding the bodies of two PMOS devices, and drc failed LU.a. The
 project's own LU.b script measures N+ outside an n-well and so does not see this deletion.
 
+
+12 Top cell
+===========
+
+The top cell ``bukref_bandgap`` places and wires the five cells (``tcl/bukref/top.tcl``). Its plan
+is worked out from the boxes that Magic gives for the cells and the pins that their tilers return,
+and a second Magic run paints it over the five cells read back read-only from their own GDS, so
+the sub-cells of the top cell are exactly the ones that sign-off checks alone. The cell is
+334.47 x 499.00 um, 166,900 um2 in the sign-off report. The placement is given below, read back
+from the GDS of ``bin/bukref layout`` on this tree with KLayout, and each cell's share is its own
+area in the same sign-off report over the top cell's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lower left (um)
+     - Orientation
+     - Share of the top cell's area
+   * - bukref_opamp
+     - (-0.70, -0.70)
+     - as drawn
+     - 63.4 %
+   * - bukref_startup
+     - (-0.84, 338.87)
+     - upside down
+     - 0.7 %
+   * - bukref_qarray
+     - (41.72, 342.85)
+     - as drawn
+     - 17.3 %
+   * - bukref_rsil_row
+     - (241.49, 341.77)
+     - as drawn
+     - 0.2 %
+   * - bukref_rppd_array
+     - (246.99, 432.35)
+     - upside down
+     - 1.9 %
+
+The op-amp stands at the bottom with its ports at the top of its trunks. Above it a channel of
+Metal4 tracks, one a net, joins the ports of all cells, and each port meets its track through a
+Metal3 riser and two Via3 cuts. The tracks lie, bottom up, in the order VDD, VSS, PB, VREF, A and B.
+VDD runs only from the left edge to the op-amp's VDD port, which lies left of the op-amp's inputs,
+so no riser of A or B passes under it, and the plan is refused if any wire of A, B, T, E1 or E2
+lies under a VDD wire (``bukref::top::check_plan``). The op-amp's output stage (MD at 251 to
+270 um, ML at 127 to 188 um in the op-amp's frame) lies more than 60 um below the channel.
+
+The start-up stands above the channel at the left, turned upside down so that its ports face the
+channel. The core stands beside it inside one substrate-tie ring to VSS. The npn array is at the
+left of the core, with the rsil row and the rppd array at its right, the rsil row level with the E2
+bus at the bottom and the rppd array, turned upside down, hanging from the E1 bus at the top. The
+joins of E1 and E2 are drawn alike: the Metal4 bus carried on by the same length, the same stack of
+two Via3 and two Via2 cuts down to Metal2, and the same Metal2 stub to the resistor's pin. The plan
+is refused if the two joins differ by more than 0.1 nm in any shape. VREF leaves the rppd array at
+its left side and drops in a Metal3 column between the npn array and the resistor cells. A and B
+leave it at its right side, each down a column of its own, and B of the rsil row joins B's column
+on Metal4 over the row. The npn array's left strap, the rppd array's VSS pin and the channel's VSS
+track meet the core's ring, and the rsil row's VSS pin meets the npn array's right strap.
+
+Every via of the top cell's own wiring has two cuts. Only VDD, VREF and VSS are labelled in the top
+cell, as Metal4 pin shapes at its left edge. The op-amp's bias npn array labels its nets NQ and NA,
+so that no label of any cell names a net of the block other than its own.
