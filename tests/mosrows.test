@@ -109,4 +109,24 @@ test compose-2 {the same crossing below the stub, in the other order} -body {
     list [compose_case 9.0] [compose_case 9.01]
 } -match glob -result {{{0 *}} {{1 in composed the wiring of * and * above Metal3 meets near *}}}
 
+# Three fake parts of one Metal1 square each, pinned on Metal2 at their right
+# side: A of 30 um and B of 10 um high, both of the given width, and C of 10
+# by 28 um. Placed by height alone, B would go beside A and double the width.
+proc columns_case {name width} {
+    set parts {}
+    set script {}
+    foreach {part part_width height} [list A $width 30 C 10 28 B $width 10] {
+        lappend script [list load ${name}_$part] {bukref::tiler::paint_um metal1 0 0 1 1}
+        lappend parts [dict create cell ${name}_$part box [list 0 0 $part_width $height] \
+            pins [list [list N$part metal2 [expr {$part_width - 1}] 4.75 $part_width 5.25]]]
+    }
+    lappend script [list set parts $parts] \
+        {puts "RESULT [lrange [bukref::mosrows::compose composed $parts {NA NB NC}] 2 3]"}
+    return [magic_run columns_$name [join $script \n]]
+}
+
+test compose-3 {wide parts share a column, narrow ones stand side by side} -body {
+    list [columns_case wide 100] [columns_case narrow 10]
+} -result {{{116.9 45.0}} {{26.9 43.0}}}
+
 cleanupTests

@@ -265,7 +265,8 @@ proc bukref::mosrows::ordered {nets order} {
 # side. The parts stand in two columns about a bundle of Metal3 trunks, one
 # trunk a net, the right column mirrored so that its pins face the trunks,
 # and every pin runs on its own layer to its net's trunk. The tallest parts
-# go first, each to the lower column. ports: the cell's ports in order,
+# go first, each to the column that leaves the cell's box least, the lower
+# column on a tie. ports: the cell's ports in order,
 # pinned at the top of their trunks. Returns the cell's box.
 
 proc bukref::mosrows::compose {cell parts ports} {
@@ -283,6 +284,13 @@ proc bukref::mosrows::compose {cell parts ports} {
         lappend heights [list $index [expr {$y2 - $y1}]]
         incr index
     }
+    set nets $ports
+    foreach part $parts {
+        foreach pin [dict get $part pins] {
+            lappend nets [lindex $pin 0]
+        }
+    }
+    set bundle [expr {2.0 * $trunk_gap + ([llength [lsort -unique $nets]] - 1) * $trunk_pitch + $trunk_width}]
     set column(0) {}
     set column(1) {}
     set filled(0) 0.0
@@ -291,16 +299,30 @@ proc bukref::mosrows::compose {cell parts ports} {
     set widest(1) 0.0
     foreach entry [lsort -real -decreasing -index 1 $heights] {
         lassign $entry index height
-        set side [expr {$filled(1) < $filled(0) ? 1 : 0}]
+        lassign [dict get [lindex $parts $index] box] x1 - x2 -
+        set width [expr {$x2 - $x1}]
+        set sides {0 1}
         foreach pin [dict get [lindex $parts $index] pins] {
             if {[lindex $pin 1] ni {metal1 metal2}} {
-                set side 0
+                set sides 0
+            }
+        }
+        set side ""
+        foreach candidate $sides {
+            set grown_widest [expr {max($widest($candidate), $width)}]
+            set grown_filled [expr {$filled($candidate) + $height + $part_gap}]
+            set other [expr {1 - $candidate}]
+            set area [expr {($grown_widest + $widest($other) + $bundle) * max($grown_filled, $filled($other))}]
+            set lower [expr {$filled($candidate) < $filled($other) \
+                || ($filled($candidate) == $filled($other) && $candidate == 0)}]
+            if {$side eq "" || $area < $least - 1e-9 || (abs($area - $least) <= 1e-9 && $lower)} {
+                set side $candidate
+                set least $area
             }
         }
         lappend column($side) $index
         set filled($side) [expr {$filled($side) + $height + $part_gap}]
-        lassign [dict get [lindex $parts $index] box] x1 - x2 -
-        set widest($side) [expr {max($widest($side), $x2 - $x1)}]
+        set widest($side) [expr {max($widest($side), $width)}]
     }
 
     # Trunks, one per net. The right column crosses the bundle on Metal4,
