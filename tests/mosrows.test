@@ -81,6 +81,62 @@ test pair-1 {swapped orders give equal lengths, one order does not} -body {
 } -match glob -result {{{0 }} {{1 F1 of A and F2 of B take * and * um of metal1}}}
 
 # ------------------------------------------------------------------------------
+# Channel orders
+# ------------------------------------------------------------------------------
+
+test order-1 {a net named twice in the order takes one track} -body {
+    list [bukref::mosrows::ordered {F1 TAIL F2} {F1 F2 TAIL TAIL}] \
+        [bukref::mosrows::ordered {NB VSS} {NB NB}]
+} -result {{F1 F2 TAIL} {NB VSS}}
+
+test order-2 {a net of the order that is not in the channel is left out} -body {
+    list [bukref::mosrows::ordered {F1 TAIL} {F2 F1 TAIL}] [bukref::mosrows::ordered {F1 TAIL} {}]
+} -result {{F1 TAIL} {F1 TAIL}}
+
+test order-3 {the order is kept, in both orders, and the rest follow as found} -body {
+    list [bukref::mosrows::ordered {A B C D} {C A}] [bukref::mosrows::ordered {A B C D} {A C}]
+} -result {{C A B D} {A C B D}}
+
+# ------------------------------------------------------------------------------
+# Pairs drawn from the block's own groups
+# ------------------------------------------------------------------------------
+# Each pair shares a net between its halves: the source TAIL of the PMOS pair,
+# and the gate NB and the source VSS, which is also the body, of the NMOS pair.
+# Every net of a channel must take exactly one track, so one pin, and the
+# lengths must still match.
+
+set shared_devices {
+    {MP1 opamp sg13_hv_pmos D1 INN TAIL VDD 2.0 1.0 4 0 0}
+    {MP2 opamp sg13_hv_pmos D2 INP TAIL VDD 2.0 1.0 4 0 0}
+    {MN1 opamp sg13_hv_nmos F1 NB   VSS  VSS 2.0 1.0 4 0 0}
+    {MN2 opamp sg13_hv_nmos F2 NB   VSS  VSS 2.0 1.0 4 0 0}
+}
+
+# Draws the shared pairs; prints each group's pins per net and the outcome
+# of the length check
+proc shared_run {name} {
+    set script [list [list set groups [bukref::blocks::groups $::shared_devices bukref_opamp]]]
+    lappend script {
+        foreach group $groups {
+            dict with group {
+                set drawn [bukref::mosrows::group $name $model $width $length $map $nets $body $orders]
+            }
+            set count {}
+            foreach pin [dict get $drawn pins] {
+                dict incr count [lindex $pin 0]
+            }
+            set checked [catch {bukref::blocks::check_lengths $group [dict get $drawn lengths]} message]
+            puts "RESULT [list [dict get $group name] [lsort -stride 2 $count] $checked $message]"
+        }
+    }
+    return [magic_run $name [join $script \n]]
+}
+
+test pair-2 {a net shared by the halves of a pair takes one track a row} -body {
+    shared_run shared
+} -result {{bukref_opamp_MP1MP2 {D1 2 D2 2 INN 2 INP 2 TAIL 2 VDD 8} 0 {}} {bukref_opamp_MN1MN2 {F1 2 F2 2 NB 2 VSS 8} 0 {}}}
+
+# ------------------------------------------------------------------------------
 # The composer's check of the wiring above Metal3
 # ------------------------------------------------------------------------------
 # Two fake parts of one Metal1 square each, 30 um high, one in each column.

@@ -241,11 +241,12 @@ proc bukref::mosrows::terminals {entry nets body} {
     return [dict get $nets $entry]
 }
 
-# The nets in the given order first, then the rest as found
+# The nets in the given order first, then the rest as found. A net named
+# twice in the order, such as the shared source of a pair, is taken once.
 proc bukref::mosrows::ordered {nets order} {
     set result {}
     foreach net $order {
-        if {$net in $nets} {
+        if {$net in $nets && $net ni $result} {
             lappend result $net
         }
     }
