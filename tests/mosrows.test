@@ -31,6 +31,12 @@ proc magic_run {name body} {
     }]
 }
 
+# Boxes of one layer of a GDS, one list {cell x1 y1 x2 y2} each, um
+proc boxes {gds layer} {
+    set lines [exec klayout -b -r [file join $::root tests gds_boxes.py] -rd gds=$gds -rd layer=$layer]
+    return [split [string trim $lines] \n]
+}
+
 # ------------------------------------------------------------------------------
 # Units
 # ------------------------------------------------------------------------------
@@ -112,9 +118,9 @@ set shared_devices {
     {MN2 opamp sg13_hv_nmos F2 NB   VSS  VSS 2.0 1.0 4 0 0}
 }
 
-# Draws the shared pairs; prints each group's pins per net and the outcome
-# of the length check
-proc shared_run {name} {
+# Draws the shared pairs; prints each group's pins per net, the outcome of
+# the length check and, with a GDS name, writes the GDS
+proc shared_run {name {gds ""}} {
     set script [list [list set groups [bukref::blocks::groups $::shared_devices bukref_opamp]]]
     lappend script {
         foreach group $groups {
@@ -129,12 +135,52 @@ proc shared_run {name} {
             puts "RESULT [list [dict get $group name] [lsort -stride 2 $count] $checked $message]"
         }
     }
+    if {$gds ne ""} {
+        lappend script {load shared_top} \
+            {getcell bukref_opamp_MP1MP2 child 0 0 parent 0um 0um} \
+            [list gds write $gds]
+    }
     return [magic_run $name [join $script \n]]
 }
 
 test pair-2 {a net shared by the halves of a pair takes one track a row} -body {
     shared_run shared
 } -result {{bukref_opamp_MP1MP2 {D1 2 D2 2 INN 2 INP 2 TAIL 2 VDD 8} 0 {}} {bukref_opamp_MN1MN2 {F1 2 F2 2 NB 2 VSS 8} 0 {}}}
+
+# Via1 cuts of the PMOS pair grouped by strap: cuts at one x within half a
+# track pitch of each other belong to one strap. The body's single cut at the
+# ring, the rightmost column, is left out.
+test pair-3 {every strap of a pair reaches its track through two Via1 cuts} -body {
+    set gds [file join $folder shared.gds]
+    shared_run shared_gds $gds
+    set columns {}
+    foreach line [boxes $gds 19/0] {
+        lassign $line cell x1 y1 x2 y2
+        if {$cell eq "bukref_opamp_MP1MP2"} {
+            dict lappend columns [format %.3f [expr {($x1 + $x2) / 2.0}]] [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    set ring [lindex [lsort -real [dict keys $columns]] end]
+    set sizes {}
+    dict for {x ys} $columns {
+        if {$x == $ring} {
+            continue
+        }
+        set last ""
+        foreach y [lsort -real $ys] {
+            if {$last eq "" || $y - $last > 0.5} {
+                lappend sizes 0
+            }
+            lset sizes end [expr {[lindex $sizes end] + 1}]
+            set last $y
+        }
+    }
+    set straps {}
+    foreach size $sizes {
+        dict incr straps $size
+    }
+    lsort -stride 2 -integer $straps
+} -result {2 72}
 
 # ------------------------------------------------------------------------------
 # The composer's check of the wiring above Metal3

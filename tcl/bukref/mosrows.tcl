@@ -30,6 +30,12 @@ namespace eval bukref::mosrows {
     variable pin_length  1.0
     variable via_half    0.1
 
+    # Two Via1 cuts stacked along each strap where it meets its track. The
+    # via is 0.62 um long, so that Magic cuts it twice, and the strap's end
+    # and a Metal2 pad of the strap's width enclose it by 0.05 um.
+    variable cuts_half   0.31
+    variable pad_half    0.36
+
     # Composed cells: gap between parts and Metal3 trunks, um
     variable part_gap    3.0
     variable trunk_gap   2.0
@@ -59,6 +65,8 @@ proc bukref::mosrows::group {cell model width length map nets body {orders {}}} 
     variable ring_gap
     variable pin_length
     variable via_half
+    variable cuts_half
+    variable pad_half
     set ring_band $bukref::units::ring_band
     set ring_inset $bukref::units::ring_inset
 
@@ -154,20 +162,22 @@ proc bukref::mosrows::group {cell model width length map nets body {orders {}}} 
                 if {$side eq "below"} {
                     set track [lsearch $below $net]
                     set track_y [expr {$centre - $reach_below - $track_gap - $track * $track_pitch}]
-                    set from [expr {$track_y - $track_width / 2.0}]
+                    set from [expr {$track_y - $pad_half}]
                     set to [expr {$centre - $reach_below}]
                 } else {
                     set track [lsearch $above $net]
                     set track_y [expr {$centre + $reach_above + $track_gap + $track * $track_pitch}]
                     set from [expr {$centre + $reach_above}]
-                    set to [expr {$track_y + $track_width / 2.0}]
+                    set to [expr {$track_y + $pad_half}]
                 }
                 bukref::tiler::paint_um metal1 $x1 $from $x2 $to
-                bukref::tiler::paint_um via1 [expr {$middle - $via_half}] [expr {$track_y - $via_half}] \
-                    [expr {$middle + $via_half}] [expr {$track_y + $via_half}]
+                bukref::tiler::paint_um metal2 $x1 [expr {$track_y - $pad_half}] $x2 [expr {$track_y + $pad_half}]
+                bukref::tiler::paint_um via1 [expr {$middle - $via_half}] [expr {$track_y - $cuts_half}] \
+                    [expr {$middle + $via_half}] [expr {$track_y + $cuts_half}]
                 dict set lefts $side $net [expr {[dict exists $lefts $side $net] ? \
                     min([dict get $lefts $side $net], $x1) : $x1}]
                 add_length lengths $net metal1 [expr {abs($to - $from)}]
+                add_length lengths $net metal2 [expr {2.0 * $pad_half - $track_width}]
             }
             incr column
         }
