@@ -30,6 +30,12 @@ namespace eval bukref::mosrows {
     variable pin_length  1.0
     variable via_half    0.1
 
+    # Two Via1 cuts stacked along each strap where it meets its track. The
+    # via is 0.62 um long, so that Magic cuts it twice, and the strap's end
+    # and a Metal2 pad of the strap's width enclose it by 0.05 um.
+    variable cuts_half   0.31
+    variable pad_half    0.36
+
     # Composed cells: gap between parts and Metal3 trunks, um
     variable part_gap    3.0
     variable trunk_gap   2.0
@@ -59,6 +65,8 @@ proc bukref::mosrows::group {cell model width length map nets body {orders {}}} 
     variable ring_gap
     variable pin_length
     variable via_half
+    variable cuts_half
+    variable pad_half
     set ring_band $bukref::units::ring_band
     set ring_inset $bukref::units::ring_inset
 
@@ -154,20 +162,22 @@ proc bukref::mosrows::group {cell model width length map nets body {orders {}}} 
                 if {$side eq "below"} {
                     set track [lsearch $below $net]
                     set track_y [expr {$centre - $reach_below - $track_gap - $track * $track_pitch}]
-                    set from [expr {$track_y - $track_width / 2.0}]
+                    set from [expr {$track_y - $pad_half}]
                     set to [expr {$centre - $reach_below}]
                 } else {
                     set track [lsearch $above $net]
                     set track_y [expr {$centre + $reach_above + $track_gap + $track * $track_pitch}]
                     set from [expr {$centre + $reach_above}]
-                    set to [expr {$track_y + $track_width / 2.0}]
+                    set to [expr {$track_y + $pad_half}]
                 }
                 bukref::tiler::paint_um metal1 $x1 $from $x2 $to
-                bukref::tiler::paint_um via1 [expr {$middle - $via_half}] [expr {$track_y - $via_half}] \
-                    [expr {$middle + $via_half}] [expr {$track_y + $via_half}]
+                bukref::tiler::paint_um metal2 $x1 [expr {$track_y - $pad_half}] $x2 [expr {$track_y + $pad_half}]
+                bukref::tiler::paint_um via1 [expr {$middle - $via_half}] [expr {$track_y - $cuts_half}] \
+                    [expr {$middle + $via_half}] [expr {$track_y + $cuts_half}]
                 dict set lefts $side $net [expr {[dict exists $lefts $side $net] ? \
                     min([dict get $lefts $side $net], $x1) : $x1}]
                 add_length lengths $net metal1 [expr {abs($to - $from)}]
+                add_length lengths $net metal2 [expr {2.0 * $pad_half - $track_width}]
             }
             incr column
         }
@@ -241,11 +251,12 @@ proc bukref::mosrows::terminals {entry nets body} {
     return [dict get $nets $entry]
 }
 
-# The nets in the given order first, then the rest as found
+# The nets in the given order first, then the rest as found. A net named
+# twice in the order, such as the shared source of a pair, is taken once.
 proc bukref::mosrows::ordered {nets order} {
     set result {}
     foreach net $order {
-        if {$net in $nets} {
+        if {$net in $nets && $net ni $result} {
             lappend result $net
         }
     }
@@ -265,9 +276,10 @@ proc bukref::mosrows::ordered {nets order} {
 # side. The parts stand in two columns about a bundle of Metal3 trunks, one
 # trunk a net, the right column mirrored so that its pins face the trunks,
 # and every pin runs on its own layer to its net's trunk. The tallest parts
-# go first, each to the lower column. ports: the cell's ports in order,
-# pinned at the top of their trunks. Returns a dict with the cell's box and
-# the pins of its ports.
+# go first, each to the column that leaves the cell's box least, the lower
+# column on a tie. ports: the cell's ports in order, pinned at the top of
+# their trunks. Returns a dict with the cell's box and the pins of its
+# ports.
 
 proc bukref::mosrows::compose {cell parts ports} {
     variable part_gap
@@ -284,6 +296,13 @@ proc bukref::mosrows::compose {cell parts ports} {
         lappend heights [list $index [expr {$y2 - $y1}]]
         incr index
     }
+    set nets $ports
+    foreach part $parts {
+        foreach pin [dict get $part pins] {
+            lappend nets [lindex $pin 0]
+        }
+    }
+    set bundle [expr {2.0 * $trunk_gap + ([llength [lsort -unique $nets]] - 1) * $trunk_pitch + $trunk_width}]
     set column(0) {}
     set column(1) {}
     set filled(0) 0.0
@@ -292,16 +311,30 @@ proc bukref::mosrows::compose {cell parts ports} {
     set widest(1) 0.0
     foreach entry [lsort -real -decreasing -index 1 $heights] {
         lassign $entry index height
-        set side [expr {$filled(1) < $filled(0) ? 1 : 0}]
+        lassign [dict get [lindex $parts $index] box] x1 - x2 -
+        set width [expr {$x2 - $x1}]
+        set sides {0 1}
         foreach pin [dict get [lindex $parts $index] pins] {
             if {[lindex $pin 1] ni {metal1 metal2}} {
-                set side 0
+                set sides 0
+            }
+        }
+        set side ""
+        foreach candidate $sides {
+            set grown_widest [expr {max($widest($candidate), $width)}]
+            set grown_filled [expr {$filled($candidate) + $height + $part_gap}]
+            set other [expr {1 - $candidate}]
+            set area [expr {($grown_widest + $widest($other) + $bundle) * max($grown_filled, $filled($other))}]
+            set lower [expr {$filled($candidate) < $filled($other) \
+                || ($filled($candidate) == $filled($other) && $candidate == 0)}]
+            if {$side eq "" || $area < $least - 1e-9 || (abs($area - $least) <= 1e-9 && $lower)} {
+                set side $candidate
+                set least $area
             }
         }
         lappend column($side) $index
         set filled($side) [expr {$filled($side) + $height + $part_gap}]
-        lassign [dict get [lindex $parts $index] box] x1 - x2 -
-        set widest($side) [expr {max($widest($side), $x2 - $x1)}]
+        set widest($side) [expr {max($widest($side), $width)}]
     }
 
     # Trunks, one per net. The right column crosses the bundle on Metal4,
