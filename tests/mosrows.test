@@ -223,7 +223,7 @@ proc columns_case {name width} {
             pins [list [list N$part metal2 [expr {$part_width - 1}] 4.75 $part_width 5.25]]]
     }
     lappend script [list set parts $parts] \
-        {puts "RESULT [lrange [bukref::mosrows::compose composed $parts {NA NB NC}] 2 3]"}
+        {puts "RESULT [lrange [dict get [bukref::mosrows::compose composed $parts {NA NB NC}] box] 2 3]"}
     return [magic_run columns_$name [join $script \n]]
 }
 
