@@ -64,7 +64,7 @@ opamp: netlist
 # Step 5: layout
 # ------------------------------------------------------------------------------
 
-CELLS = bukref_qarray bukref_rppd_array bukref_rsil_row bukref_opamp bukref_startup
+CELLS = bukref_qarray bukref_rppd_array bukref_rsil_row bukref_opamp bukref_startup bukref_bandgap
 
 layout: $(CELLS:%=build/gds/%.gds)
 

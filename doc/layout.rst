@@ -42,8 +42,8 @@ The cells built so far are listed below, with the area of each from the sign-off
      - B, E2 (Metal2), VSS (Metal1)
    * - bukref_opamp
      - netlist/bukref_bandgap.spice
-     - 331.50 x 317.37
-     - 105,749
+     - 306.18 x 311.50
+     - 95,892
      - VDD, VSS, INN, INP, OUT, PB (Metal3)
    * - bukref_startup
      - netlist/bukref_bandgap.spice
@@ -188,7 +188,9 @@ none.
 The devices of the op-amp and the start-up fall into groups of one model, finger width and length,
 each a cell of its own. A group is a map of single-finger units in rows. Each row has a channel of
 Metal2 tracks above it for the gates and one below it for the drains and sources, each strap
-meeting its net's track through a Via1 cut, and every track runs out to the group's right side,
+meeting its net's track through two Via1 cuts stacked along the strap, on a Metal2 pad, and a net
+that both halves of a pair share takes one track in each channel. Every track runs out to the
+group's right side,
 where its pin is drawn. A tie strip of the group's tie diffusion and Metal1 runs across the group
 between every two rows and meets the ring at both ends, and a tie ring closes the group: an n-well
 tie ring to VDD around every PMOS group, over one n-well, and a substrate-tie ring to VSS around
@@ -289,8 +291,8 @@ halves by the pitch of the trunks.
 A block cell stands its groups, the bias npn (one unit at the centre of eight, drawn by the npn
 tiler with its dummy ring), the resistor strips of the bias and the zero (one row, drawn by the
 resistor tiler with every pin on its right side) and the Miller capacitor in two columns, the
-tallest first, each to the lower column. A bundle of Metal3 trunks, one a net, runs between the
-columns, and the right column is mirrored so that its pins face the bundle. The left column's pins
+tallest first, each to the column that keeps the cell's box least, the lower column on a tie. A
+bundle of Metal3 trunks, one a net, runs between the columns, and the right column is mirrored so that its pins face the bundle. The left column's pins
 join their trunks on their own layer, and the right column's rise to Metal4 to cross the bundle.
 The nets that drop from Metal4 or above on the left take the leftmost trunks, so that the right
 column's Metal4 never crosses them, and the tiler refuses a cell in which wiring of two nets above

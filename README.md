@@ -28,6 +28,7 @@ cells below. Every device is a kit device.
 | `bukref_rsil_row`   | R2 as rsil strips, a dummy strip at each end |
 | `bukref_opamp`      | folded-cascode op-amp with a PMOS input pair, NMOS driver and PMOS load, Miller capacitor, PTAT bias from its own 1:8 npn pair and the bias start-up |
 | `bukref_startup`    | core start-up, which injects current into B while VREF is below an NMOS threshold |
+| `bukref_bandgap`    | the top cell, which places and wires the five |
 
 The ports of the bandgap are listed below.
 
@@ -71,8 +72,8 @@ The steps follow one order, and no step reads a file that a later one writes.
 | 2 Fits        | `bukref fit`      | `build/kit/sg13g2.tcl`, copied to `kit/` | runs |
 | 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, `build/size/opamp.tcl`, M in `spec/bandgap.tcl` | runs |
 | 4 Netlist     | `bukref netlist`  | `build/netlist/`, `build/benches/`, copied to `netlist/`, `benches/` | runs |
-| 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array, resistor arrays, op-amp, start-up |
-| 6 Views       | `bukref views`    | `build/lef/`, copied to `lef/` | LEF of the start-up cell in place of the top cell; Verilog-A not built yet |
+| 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array, resistor arrays, op-amp, start-up, top cell |
+| 6 Views       | `bukref views`    | `build/lef/`, copied to `lef/` | LEF of the top cell; Verilog-A not built yet |
 | 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
 | 8 Datasheet   | `bukref datasheet` | `doc/datasheet.rst`       | not built yet |
 
@@ -115,9 +116,12 @@ crossings of the corner ranges in `doc/crossings.rst`.
 The layout step tiles the npn array, the two resistor arrays (`bukref_rppd_array` with R1, Ra,
 Rb, Rs and Rp, and `bukref_rsil_row` with R2), the op-amp with its bias (`bukref_opamp`, its
 matched pairs in common centroid) and the start-up (`bukref_startup`) in Magic from the leaf cells
-in `layout/leaf/`, each as a cell of its own that sign-off checks alone, and `checks/` holds the project's own KLayout
-scripts for the latch-up rule LU.b and the wide-line spacing rules, which `make test` runs on every
-built GDS. The arrays are described in Layout of the arrays, under `doc/`. The layout step also writes the npn
+in `layout/leaf/`, each as a cell of its own that sign-off checks alone. A second Magic run reads
+the five back from their GDS and places and wires them into the top cell `bukref_bandgap`, which
+sign-off extracts with its wiring's resistance and capacitance, and on which every specification
+row is judged. `checks/` holds the project's own KLayout scripts for the latch-up rule LU.b and the
+wide-line spacing rules, which `make test` runs on every built GDS. The arrays and the top cell are
+described in Layout of the arrays, under `doc/`. The layout step also writes the npn
 array's schematic into `build/netlist/`, and sign-off compares it with the committed
 `netlist/bukref_qarray.spice`, as it compares the committed block netlist and benches with the ones
 just written. After a deliberate change, `make commit-views` copies the
@@ -127,7 +131,7 @@ The views step reads a cell's GDS into Magic and writes its LEF with `lef write 
 Each port is a PIN on the drawn pin shape of its label, and every other shape is hidden under one
 obstruction on each layer that the cell uses. The step fails if a port of the cell's subcircuit in
 `build/netlist/bukref_bandgap.spice` has no PIN, and sign-off compares `build/lef/` with the
-committed `lef/`. Until the top cell is laid out, the step writes the LEF of `bukref_startup`.
+committed `lef/`. The step writes the LEF of the top cell `bukref_bandgap`.
 
 ## 3 Tools
 
@@ -149,12 +153,10 @@ block is not signed off.
 
 ## 4 Status
 
-The kit runs, fits, theory code, sizing, the transistor-level netlist and the tc and line benches
-are built. The rows of the tc and line benches are measured on the schematic at every corner and
-over 40 mismatch samples, and stand in `signoff/pending` until the layout of the block is
-extracted. The npn array, the resistor arrays, the op-amp and the start-up are built, and their
-drc, lvs and pex pass in sign-off. The top cell that places and wires them is not built yet. Every other part of
-the specification, and every other specification row, stands in `signoff/pending` until it is
-built and met.
+The kit runs, fits, theory code, sizing, the transistor-level netlist, its benches, the layout of
+the whole block and its LEF are built, and drc, lvs, pex and lef pass in sign-off for every cell,
+the top cell included. Every specification row is judged on the extracted top cell. The rows that
+are met on it have left `signoff/pending`, and each row that is missed stands there with its
+extracted figure and its cause, as does every part of the specification that is not built yet.
 The findings of the plan's design review and the cases of its second review are tracked in
 `doc/design_review.rst`.
