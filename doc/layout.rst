@@ -157,10 +157,24 @@ and E2 on Metal2 tracks to the left side and the VSS pin on the ring.
 The rsil row is extracted with wiring resistance (``parasitics = "rc"``). Its extraction puts
 10.47 ohm between each pin of R2 and its strip, 21 ohm in series with the 170 ohm of R2 (12 %). By the resistances of Magic's extraction style, about 5 ohm at each end is
 the three poly contacts of the head, which the kit's rsil model already holds in its contact term,
-and about 4.5 ohm is the pair of Via1 cuts. The top cell's extraction will carry this into r0, and
+and about 4.5 ohm is the pair of Via1 cuts. The top cell's extraction carries this into r0, and
 the sizing does not yet hold wiring in series with R2.
 
-The rppd array is extracted with capacitance only. With both arrays extracted with resistance, the
+The top cell is extracted with the resistance and capacitance of all its wiring, and every row is
+judged on that extraction, with one change. Of its 10,854 wiring resistors, 10,143 lie in the VDD
+and VSS meshes (tie rings, tie strips, dummies and rails), which carry at most about 50 uA, and in
+ngspice they tripled the time of the tc bench (53 s against 19 s on one core at tt, with the
+default solver). ``bin/bukref views`` therefore takes sign-off's extraction of the top cell
+(``signoff extract`` on ``signoff/extract.toml``), joins the pieces of VDD and of VSS into one node
+each, keeps the wiring of every other net, and names the result as the top cell's extracted
+netlist in ``signoff/bandgap.toml``. At tt the joined supplies moved VREF at 27 C from 1.202613 to
+1.202651 V, the box TC from 10.134 to 10.189 ppm/C and the model error from 3.364 to 3.409 mV
+(tc bench run once on each netlist outside CI). ngspice's KLU solver was also tried, three times
+faster again, but its operating point failed in 15 of the 141 tc, line and psrr runs of one
+sign-off pass (4 tc, 7 line and 4 psrr runs), so the
+default solver is kept.
+
+The rppd array alone is extracted with capacitance only. With both arrays extracted with resistance, the
 operating point of the stab bench at tt and 27 and 125 C did not finish in the bench's gmin
 stepping within sign-off's time-out, while either array alone with resistance converged in 3 to
 6 s (ngspice run once on the sign-off decks, outside CI). Extracted with resistance in a trial

@@ -460,13 +460,18 @@ proc bukref::netlist::guess {nets prefix} {
 # Operating point of the AC benches. The direct Newton step from the first
 # guess diverged in 3 of 107 trial runs (tt at 27 C among them) and then hung
 # in gmin stepping after the HBT model's self-heating turned NaN. Gmin
-# stepping from the start converged in all 107.
-proc bukref::netlist::ac_options {nets prefix} {
+# stepping from the start converged in all 107. extra: more options and
+# the comment lines that give their reason.
+proc bukref::netlist::ac_options {nets prefix {extra {}} {reason {}}} {
+    set options "reltol=1e-4 rshunt=1e12 noopiter srcsteps=20"
+    if {$extra ne ""} {
+        append options " $extra"
+    }
     return [list "* The operating point starts with gmin stepping, because a direct Newton" \
         "* step from the first guess can diverge into the HBT model's self-heating" \
         "* and hang there. A shunt of 1 Tohm on every node and the sizing model's" \
-        "* voltages of the core's nets help it converge." \
-        ".option reltol=1e-4 rshunt=1e12 noopiter srcsteps=20" [guess $nets $prefix] ""]
+        "* voltages of the core's nets help it converge." {*}$reason \
+        ".option $options" [guess $nets $prefix] ""]
 }
 
 # Transient from an unpowered block: every net starts at 0 V (uic), as the
@@ -572,7 +577,11 @@ proc bukref::netlist::stab_bench {cells command nets} {
     lappend lines {*}[lindex [assembled $cells bukref_bandgap {{X4 OUT out}}] 0]
     lappend lines "Vprobe out vref dc 0 ac 1" "Iprobe 0 out dc 0 ac 0" "Cload vref 0 {cload}"
     lappend lines ".param vdd=3.3 cload=100p" ""
-    lappend lines {*}[ac_options $nets ""]
+    lappend lines {*}[ac_options $nets "" gmin=1e-10 [list \
+        "* With the cells extracted, gmin stepping to the default gmin failed at" \
+        "* fast, -40 and 27 C (4 of 18 runs), and the transient fallback hung." \
+        "* A gmin of 1e-10 S converged in all 18. It passes at most 0.1 nA across" \
+        "* a junction at 1 V."]]
     lappend lines {*}[tian_control]
     return "[join $lines \n]\n"
 }

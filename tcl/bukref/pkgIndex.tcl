@@ -22,6 +22,7 @@ package ifneeded bukref 0.1 [list apply {{dir} {
     source [file join $dir mosrows.tcl]
     source [file join $dir blocks.tcl]
     source [file join $dir top.tcl]
+    source [file join $dir pex.tcl]
     source [file join $dir measure.tcl]
     source [file join $dir ringdown.tcl]
     source [file join $dir netlist.tcl]
