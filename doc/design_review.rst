@@ -9,8 +9,8 @@ bukref design review
 The plan of the first release was examined against its requirements before any design work, as
 "Design review of the first-release plan" records. Each of its eleven findings changed the plan, and
 each is tied here to the test or sign-off run that catches it. The two findings of the review of
-the changed plan are tied in section 3. Section numbers in the tables refer to
-"bukref architecture".
+the changed plan are tied in section 3, and the five of the review of the third change in
+section 4. Section numbers in the tables refer to "bukref architecture".
 
 The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
 the theory code with its reproduction tests, the sizing, the npn array (leaf cells, the tiler in
@@ -247,3 +247,79 @@ start-up release margin is shown by the release bench, where the block starts wi
 offset forced to 3 sigma either way at every corner, at -40 and 125 C. The output pole with
 100 pF costs 14 to 18 deg of margin at the crossover of 38 to 63 kHz in the stab bench, which puts
 it near 140 to 200 kHz, and the least margin with 100 pF is 66.4 deg.
+
+4 Review of the third change
+============================
+
+The review of the third change in "Design review of the first-release plan" gave the five
+findings below. The table gives each one with the test or run that covers it and its state. Rows
+measured on the schematic stand in signoff/pending until the layout of ``bukref_bandgap`` is
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and its state
+   * - 14
+     - The op-amp's input offset moves with the supply (about 175 uV/V at fast and 3.6 V), and no
+       budget bounded that slope. Held over the whole supply range it could take the line row
+       past 2 mV.
+     - medium
+     - A budget row holds the supply slope of the input offset to at most 42 uV/V at
+       1/beta = 13, from folded-cascode drain voltages that track each other (sections 2.3 and
+       2.6).
+     - Rows line_reg and psrr_1k at every corner. They are met on the schematic, worst 0.54 mV
+       and 52.8 dB at fast, and wait for the extracted layout. The budget row is open. The op-amp
+       bench runs each corner at one supply (3.3 V at tt, 2.7 V at slow, 3.6 V at fast), so it
+       gives no slope yet. The offset at 2.7 and 3.6 V at every corner, and the slope against the
+       budget, come with issue 18.
+   * - 15
+     - A Verilog-A VREF(T) taken from the sizing's prediction may miss the extraction by the
+       prediction row's 3 mV, and so fail a 0.5 mV model check. A ripple shaped by the loop's
+       first pole gives 32 to 38 dB at 1 kHz against the block's 52.8 dB.
+     - high
+     - The model is written after sign-off, fitted to the extracted tc and line sweeps at tt,
+       with the ripple following the DC line slope up to the crossover, and checked at points it
+       was not fitted to (section 3.6).
+     - The model bench in CI, with VREF within 0.5 mV, supply current within 5 % and PSRR within
+       3 dB of the extracted block. Open, because the Verilog-A view is not written yet. It comes
+       with issue 20.
+   * - 16
+     - The rc extraction adds about 1,500 nodes to a netlist of 3,500 to 4,000, and the slowest
+       tc sample already took 239 of its 300 s, so a sample 26 % slower times out and fails
+       tc_box_mc. The fault entries add extracted copies of their own.
+     - high
+     - The CI budget counts the extraction and the fault copies, and a stall is removed at its
+       source, never absorbed by a longer time-out (section 2.6).
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with the top cell extracted, and
+       the slowest tc sample of that sign-off pass. Open until the last CI run of issue 16.
+       CI time and slowest sample: see the closing note of issue 16.
+   * - 17
+     - A sweep in 15 C steps outward from 27 C ends at 117 and -33 C, so the box TC reads 9 to
+       16 % low.
+     - medium
+     - None needed. The plan's steps are read as at most 15 C, ending on the range.
+     - The tc bench steps 14 C up and 13.4 C down and ends on 125 and -40 C (tests half-1 and
+       half-2 in netlist.test). ``bukref measure tc`` refuses a half that ends short of its end
+       (test input-short in measure.test, a hot half that ends at 118 C) or that does not run
+       outward from 27 C (input-backward and input-swapped). Covered. The cold end is held by
+       the same check but has no case of its own.
+   * - 18
+     - Holding r0 at 27 C is the wrong target. With a cell extracted with resistance, signoff
+       replaces the head resistance, which carries the body's TC, by resistors without TC, so
+       trimming R2 to keep r0 changes the slope of R1 - R2 by 0.065 ohm/K, 6.5 to 7.6 ppm/K of
+       virtual TC and up to 3 ppm/C of box TC.
+     - medium
+     - The joins of R1 and R2 are drawn alike, and the sizing holds R1(T) - R2(T) with the drawn
+       series resistance, fits its strips in the extracted form and states the silicon
+       difference as a note (section 3.5).
+     - Row prediction on the extracted block, and the sizing's printed virtual TC before and
+       after. Open. Row prediction is met on the schematic with 0.17 mV at tt and waits for the
+       extracted layout. The extracted rsil row adds 21 ohm in series with the 170 ohm of R2,
+       which the sizing does not hold yet. The change comes with issue 17, after the top cell of
+       issue 16.

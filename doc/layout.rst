@@ -60,10 +60,10 @@ step can take the pins from the cell.
 The array holds M = 54 tiles of 3 x 3 units in 6 x 9 tiles, each tile with Q2 at its centre and
 Q1 around it, and one ring of dummy units. The leaf cells ``bukref_npn`` and ``bukref_dummy`` hold
 the kit's npn13G2, read from the kit's GDS with ``gds readonly true``, and abut at the cell's pitch
-of 6.7 x 7.11 um. Each unit's emitter reaches its Metal3 track through two Via1 cuts and two Via2
-cuts, so one open cut does not lose the unit. The Metal3 tracks join Metal4 buses for E1 above and
-E2 below the array through four Via3 cuts each, and two Metal2 straps over the outer dummy columns
-join the substrate rails of every row to VSS.
+of 6.7 x 7.11 um. Each unit's base-collector node reaches its Metal3 track through two Via1 cuts
+and two Via2 cuts, so one open cut does not lose the unit. The Metal3 tracks join Metal4 buses for
+E1 above and E2 below the array through four Via3 cuts each, and two Metal2 straps over the outer
+dummy columns join the substrate rails of every row to VSS.
 
 3 Resistor strips
 =================

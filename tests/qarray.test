@@ -162,7 +162,7 @@ test netlist-ports {the subcircuit has the ports of the configuration} -body {
 } -result {{.subckt bukref_qarray E1 E2 VSS}}
 
 # ------------------------------------------------------------------------------
-# Via cuts of the emitter path
+# Via cuts of the base-collector node
 # ------------------------------------------------------------------------------
 # Magic cuts a drawn via into 0.19 um squares, 0.22 um apart, inside a 5 nm
 # border (the kit's GDS output style). Each active unit must get at least two
@@ -204,7 +204,7 @@ proc mag_rects {text layer} {
     return $rects
 }
 
-# The substrate tie's Via1 lies below the unit's origin, the emitter path's above
+# The substrate tie's Via1 lies below the unit's origin, the base-collector node's above
 proc path_via1_cuts {text} {
     set counts {}
     foreach rect [mag_rects $text via1] {
@@ -233,7 +233,7 @@ test cuts-2 {a via of one cut's size holds one, turned either way} -body {
     list [rect_cuts {0 0 0.61 0.2}] [rect_cuts {0 0 0.2 0.61}] [rect_cuts {0 0 0.2 0.2}]
 } -result {2 2 1}
 
-test cuts-leaf {every Via1 of the leaf's emitter path holds two cuts or more} -body {
+test cuts-leaf {every Via1 of the leaf's base-collector node holds two cuts or more} -body {
     set counts [path_via1_cuts [read_leaf bukref_npn]]
     expr {[tcl::mathfunc::min {*}$counts] >= 2}
 } -result 1
