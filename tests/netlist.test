@@ -274,6 +274,15 @@ test half-3 {the datasheet form takes 4.9 C up and 4.1875 C down, where 67/14 C 
     list [bukref::netlist::half 125 5] [bukref::netlist::half -40 5]
 } -result {4.9 -4.1875}
 
+test tc-1 {both forms of the tc bench set maxord to 1 ahead of their sweeps} -body {
+    set found {}
+    foreach {name step} $bukref::netlist::tc_steps {
+        set text [bukref::netlist::tc_bench $name $step "bin/bukref netlist" {VREF 1.2000 A 0.6058}]
+        lappend found $name [regexp {\n\.option maxord=1\n(.*\n)?\.control\n(.*\n)?dc temp } $text]
+    }
+    set found
+} -result {tc 1 tc_datasheet 1}
+
 # ------------------------------------------------------------------------------
 # Reading the netlist back
 # ------------------------------------------------------------------------------

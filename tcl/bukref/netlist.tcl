@@ -437,6 +437,11 @@ proc bukref::netlist::half {end step} {
 proc bukref::netlist::tc_bench {name step command nets} {
     set text "VREF over temperature, steps of at most $step C"
     set lines [bench_head $name.sp $text $command $nets]
+    lappend lines "* At the default maxord of 2 the sign-off form's -40 C point did not" \
+        "* converge from -26.6 C, and ngspice solved it from zero by gmin stepping," \
+        "* for over a minute in some mismatch samples. In a dc sweep maxord only" \
+        "* sets which earlier point's state vector each new point starts in." \
+        ".option maxord=1" ""
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     foreach {half end} {hot 125 cold -40} {
         lappend lines [format "dc temp 27 %g %.10g" $end [half $end $step]]
