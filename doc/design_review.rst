@@ -252,9 +252,9 @@ it near 140 to 200 kHz, and the least margin with 100 pF is 66.4 deg.
 ============================
 
 The review of the third change in "Design review of the first-release plan" gave the five
-findings below. The table gives each one with the test or run that covers it and its state. Rows
-measured on the schematic stand in signoff/pending until the layout of ``bukref_bandgap`` is
-extracted.
+findings below. The table gives each one with the test or run that covers it and its state. The
+figures of the extracted block come from ``signoff run signoff/bandgap.toml`` on the tree of issue
+16.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +273,8 @@ extracted.
      - A budget row holds the supply slope of the input offset to at most 42 uV/V at
        1/beta = 13, from folded-cascode drain voltages that track each other (sections 2.3 and
        2.6).
-     - Rows line_reg and psrr_1k at every corner. They are met on the schematic, worst 0.54 mV
-       and 52.8 dB at fast, and wait for the extracted layout. The budget row is open. The op-amp
+     - Rows line_reg and psrr_1k at every corner. They are met on the extracted block, worst
+       0.549 mV at fast and -40 C and 52.66 dB at fast and 27 C. The budget row is open. The op-amp
        bench runs each corner at one supply (3.3 V at tt, 2.7 V at slow, 3.6 V at fast), so it
        gives no slope yet. The offset at 2.7 and 3.6 V at every corner, and the slope against the
        budget, come with issue 18.
@@ -319,7 +319,7 @@ extracted.
        series resistance, fits its strips in the extracted form and states the silicon
        difference as a note (section 3.5).
      - Row prediction on the extracted block, and the sizing's printed virtual TC before and
-       after. Open. Row prediction is met on the schematic with 0.17 mV at tt and waits for the
-       extracted layout. The extracted rsil row adds 21 ohm in series with the 170 ohm of R2,
-       which the sizing does not hold yet. The change comes with issue 17, after the top cell of
-       issue 16.
+       after. Open. Row prediction is missed on the extracted block with 3.41 mV at tt (0.17 mV
+       on the schematic), and stands in signoff/pending. The extracted rsil row adds 21 ohm in
+       series with the 170 ohm of R2, which the sizing does not hold yet. The top cell draws the
+       joins of E1 to R1 and E2 to R2 alike. The sizing's change comes with issue 17.

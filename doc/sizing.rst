@@ -590,6 +590,25 @@ tc_regulation_mc hold to zero. The check holds VA - VB within 1 mV of its own va
 that value within 5 mV, because the op-amp's mismatch offset alone put VA - VB beyond 1 mV in 10
 of 40 regulated samples of the first run.
 
+Each half of the tc sweep solves its own operating point at 27 C by gmin stepping, because ngspice
+starts every analysis by resetting the npn junctions and the direct Newton step from there never
+converged. A deck that ran two operating points stepped gmin again in the second. At ngspice's
+default maxord of 2 the cold half's -40 C point also failed to converge from -26.6 C, in all 120
+mismatch samples and at tt, slow and fast, and ngspice solved it again from zero by gmin stepping,
+for 71 to 110 s in 4 of the 120 samples. The tc benches therefore set maxord to 1, which in a DC
+sweep only chooses the earlier point whose state vector a new point starts in. Every point after
+27 C then converged from its neighbour, the median run fell from 12.2 to 8.8 s and the slowest
+from 209 to 79 s, and no figure moved by more than 0.0001 ppm/C. These times come from the decks
+of ``signoff sim signoff/bandgap.toml tc --schematic --samples 120`` (seeds 1 to 120), run two at
+a time outside CI.
+
+The stab bench's operating point with the extracted cells did not finish at fast, -40 and 27 C (4
+of 18 runs of a sign-off pass), where gmin stepping to ngspice's default gmin failed and the
+transient fallback hung. With a gmin of 1e-10 S, which passes at most 0.1 nA across a junction at
+1 V, all 18 converged in 11 to 61 s and gave 65.5 to 85.0 degrees (the 18 sign-off decks run once
+outside CI, six at a time). A variant with source stepping alone finished in only 6 of 18 runs,
+and four of those were out of regulation, which the stab post script refuses.
+
 
 12 Start-up, supply rejection and stability
 ============================================
