@@ -73,7 +73,7 @@ The steps follow one order, and no step reads a file that a later one writes.
 | 3 Sizing      | `bukref size`     | `build/size/bandgap.tcl`, `build/size/opamp.tcl`, M in `spec/bandgap.tcl` | runs |
 | 4 Netlist     | `bukref netlist`  | `build/netlist/`, `build/benches/`, copied to `netlist/`, `benches/` | runs |
 | 5 Layout      | `bukref layout`   | `build/gds/`, `build/netlist/` | npn array, resistor arrays, op-amp, start-up, top cell |
-| 6 Views       | `bukref views`    | `build/lef/`, copied to `lef/` | LEF of the top cell; Verilog-A not built yet |
+| 6 Views       | `bukref views`    | `build/lef/`, copied to `lef/`, `build/pex/` | LEF and extracted netlist of the top cell; Verilog-A not built yet |
 | 7 Sign-off    | `signoff run signoff/bandgap.toml` | `build/signoff/bandgap/` | runs |
 | 8 Datasheet   | `bukref datasheet` | `doc/datasheet.rst`       | not built yet |
 
@@ -131,7 +131,12 @@ The views step reads a cell's GDS into Magic and writes its LEF with `lef write 
 Each port is a PIN on the drawn pin shape of its label, and every other shape is hidden under one
 obstruction on each layer that the cell uses. The step fails if a port of the cell's subcircuit in
 `build/netlist/bukref_bandgap.spice` has no PIN, and sign-off compares `build/lef/` with the
-committed `lef/`. The step writes the LEF of the top cell `bukref_bandgap`.
+committed `lef/`. The step writes the LEF of the top cell `bukref_bandgap`. It then takes
+sign-off's extraction of the top cell with its wiring's resistance (`signoff extract` on
+`signoff/extract.toml`), joins the pieces of VDD and of VSS, whose meshes hold 10,143 of its
+10,854 wiring resistors, and writes `build/pex/bukref_bandgap.spice`, which
+`signoff/bandgap.toml` names as the top cell's extracted netlist. Every other net keeps its
+wiring. Layout of the arrays, section 6, gives the figures of that choice.
 
 ## 3 Tools
 
