@@ -297,8 +297,11 @@ figures of the extracted block come from ``signoff run signoff/bandgap.toml`` on
      - The CI budget counts the extraction and the fault copies, and a stall is removed at its
        source, never absorbed by a longer time-out (section 2.6).
      - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with the top cell extracted, and
-       the slowest tc sample of that sign-off pass. Open until the last CI run of issue 16.
-       CI time and slowest sample: see the closing note of issue 16.
+       the slowest tc sample of that sign-off pass. Covered. With the supplies of the extracted
+       top cell lumped (Layout of the arrays, section 6), the tc benches at maxord 1 and the stab
+       bench at a gmin of 1e-10 S, ``make test`` took 1,945 s (spec 1,176 s, faults 401 s for six
+       entries), and the slowest tc run took 30 s (slow corner), the slowest sample 18 s, against
+       the bench's 5 minutes.
    * - 17
      - A sweep in 15 C steps outward from 27 C ends at 117 and -33 C, so the box TC reads 9 to
        16 % low.

@@ -171,7 +171,6 @@ proc bukref::top::plan {parts} {
     variable column_pitch
     variable wire_width
     variable pad_long
-    variable pad_short
     variable stub_gap
     variable pin_length
 
@@ -191,7 +190,7 @@ proc bukref::top::plan {parts} {
     set half_pad [expr {$pad_long / 2.0}]
     set shapes {}
 
-    # ---- Core, in the frame of the npn array -----------------------------
+    # Core, in the frame of the npn array
     set q [dict get $parts qarray]
     set r [dict get $parts rppd]
     set s [dict get $parts rsil]
@@ -332,7 +331,7 @@ proc bukref::top::plan {parts} {
     lappend shapes [rect metal3 VSS [expr {$vss_x - $half_pad}] [expr {$ry1 - $band}] [expr {$vss_x + $half_pad}] $ry1]
     lappend drops [list VSS $vss_x $vss_y]
 
-    # ---- The whole cell ---------------------------------------------------
+    # The whole cell
     # The op-amp stays where it was drawn. The channel lies above it, and
     # the start-up and the ring above the channel, side by side.
     lassign $box(opamp) ox1 oy1 ox2 oy2
