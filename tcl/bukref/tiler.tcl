@@ -193,9 +193,10 @@ proc bukref::tiler::npn_array {m cell {names {}}} {
         box [list $array_left $e2_bus_bottom $array_right $e1_bus_top]]
 }
 
-# Size of the array, written last so that the caller knows Magic finished
-proc bukref::tiler::write_done {path size} {
+# What the tilers returned, written last so that the caller knows Magic
+# finished
+proc bukref::tiler::write_done {path drawn} {
     set channel [open $path w]
-    puts $channel $size
+    puts $channel $drawn
     close $channel
 }
