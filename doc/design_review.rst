@@ -9,8 +9,8 @@ bukref design review
 The plan of the first release was examined against its requirements before any design work, as
 "Design review of the first-release plan" records. Each of its eleven findings changed the plan, and
 each is tied here to the test or sign-off run that catches it. The two findings of the review of
-the changed plan are tied in section 3, and the five of the review of the third change in
-section 4. Section numbers in the tables refer to "bukref architecture".
+the changed plan are tied in section 3, the five of the review of the third change in
+section 4, and the seven of the review of the top cell in section 5. Section numbers in the tables refer to "bukref architecture".
 
 The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
 the theory code with its reproduction tests, the sizing, the npn array (leaf cells, the tiler in
@@ -326,3 +326,90 @@ figures of the extracted block come from ``signoff run signoff/bandgap.toml`` on
        on the schematic), and stands in signoff/pending. The extracted rsil row adds 21 ohm in
        series with the 170 ohm of R2, which the sizing does not hold yet. The top cell draws the
        joins of E1 to R1 and E2 to R2 alike. The sizing's change comes with issue 17.
+
+5 Review of the top cell
+========================
+
+The top cell of issue 16 and its extraction (Layout of the arrays, sections 6 and 12) were reviewed
+once by a reviewer with no part in them, given only the specification, the issue and those two
+sections. The reviewer ran 45 operating points and 1 kHz AC analyses on copies of both extracted
+netlists at tt, slow and fast and -40, 27 and 125 C, read the GDS with KLayout, and counted by hand
+the resistance of paths that neither netlist holds. Those resistances were added to the netlist as
+lumped resistors, so the effects below are estimates, not sign-off figures. No row or limit was
+eased. The findings are given below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 19
+     - The core's VSS return is in no simulated netlist. Sign-off's extraction puts every
+       npn13G2 terminal on the VSS port, because Magic extracts no resistance in the wires to an
+       npn13G2. By hand count the return is about 27 ohm (50 ohm at the largest via resistance),
+       and 1.91 ohm of it is VSS track that also carries the op-amp's 17 to 28 uA, because the
+       core's tap lies between the VSS pin and the op-amp's VSS port. Lumped in, it raised VREF
+       by 0.40 mV and the typical box TC by 2.5 ppm/C (4.6 ppm/C at 55 ohm), so tc_box_typ could
+       pass in sign-off at 10.2 ppm/C and fail on silicon.
+     - high
+     - A VSS track of the core's own, joined to the op-amp's only at the pin, with via arrays of
+       four or more cuts, and the return resistance held in the simulated netlist.
+     - Open. It stands in signoff/pending as ``bukref:core_ground_return``, with the tool's
+       limitation as its reason, and comes with issue 17, which holds the layout's parasitics
+       in the sizing.
+   * - 20
+     - E1 and E2 carry no wiring resistance in either netlist, so the joins drawn alike in the
+       top cell are not compared inside the cells. By hand count E1 has 18 to 27 ohm and E2
+       about 18 ohm; each ohm moves VREF by -53 uV (E1) or +59 uV (E2).
+     - medium
+     - The same column pitch, cuts per unit of current and pin wiring on both paths, and both
+       paths in the simulated netlist.
+     - Open, with issue 17 (prediction after extraction).
+   * - 21
+     - The rppd array keeps capacitance only, and 14.7 ohm of E1 wiring lies in the dVBE loop
+       (-0.78 mV and -2.2 ppm/C at tt by estimate), its heads' contact wiring is in neither the
+       model nor the netlist (+0.37 mV), and VREF's 11.8 ohm carries the core current (+0.19 mV).
+     - medium
+     - Resistance on E1 and VREF in the rppd array, or the trial run's values lumped in.
+     - Open, with issue 17. Section 6 of Layout of the arrays gives the reason for capacitance
+       only, the stab bench's operating point of issue 11.
+   * - 22
+     - Vias with one cut remain inside the cells on core and supply nets: the driver MD reaches
+       VREF through one Via3, the Miller capacitor connects through one Via4, each ML strap has
+       one Via3, and in the start-up B and VREF each have one cut. drc, lvs and pex see no open
+       cut.
+     - medium
+     - Two cuts at every via of VDD, VSS, VREF, PB and the core nets in every cell.
+     - Open. The top cell's own vias all have two cuts (31 pairs), and the matched pairs' straps
+       two Via1 cuts (issue 16). The composer's stacks and the body ties keep one.
+   * - 23
+     - The layout rules on core nets hold only for the top cell's own wiring. Inside the op-amp
+       the A and B trunks run under VDD and VREF straps and 1.9 um from the VDD trunk; in the
+       start-up B passes under VDD Metal2. The coupling is a few fF, below -120 dB at 1 kHz, so
+       no row fails.
+     - low
+     - The plan's check on the flattened layout, with the op-amp's trunks listed.
+     - Open. Rows psrr_1k and psrr_1k_mc are met on the extracted block (52.66 and 61.04 dB).
+   * - 24
+     - Section 12 of Layout of the arrays gave the figures of an earlier build (334.47 x 499.00
+       um).
+     - low
+     - The table regenerated from one named run.
+     - Fixed: the section now gives the build of this tree, 309.15 x 493.13 um.
+   * - 25
+     - The prediction row misses its limit on the extracted block, and the B join has 65.5 ohm
+       between the ladder's B pin and R2 against 21.5 ohm on A; shorting B's wiring lowered VREF
+       by 1.7 mV.
+     - low
+     - Shorten the B join or size R2 with it.
+     - Open. Row prediction stands in signoff/pending with 3.41 mV, and comes with issue 17.
+
+The reviewer found sound that joining the pieces of VDD and VSS changes VREF by 34 to 39 uV, line
+regulation by at most 1 uV, PSRR at 1 kHz by at most 0.02 dB and the supply current by 5 nA at tt;
+that line regulation, PSRR, start-up and npn_junction are not at risk from the VSS return; and that
+the top cell labels only VDD, VREF and VSS, its own vias all have two cuts, its E1 and E2 joins are
+identical stacks and no wire of A, B, T, E1 or E2 lies under its VDD track.

@@ -329,7 +329,7 @@ The top cell ``bukref_bandgap`` places and wires the five cells (``tcl/bukref/to
 is worked out from the boxes that Magic gives for the cells and the pins that their tilers return,
 and a second Magic run paints it over the five cells read back read-only from their own GDS, so
 the sub-cells of the top cell are exactly the ones that sign-off checks alone. The cell is
-334.47 x 499.00 um, 166,900 um2 in the sign-off report. The placement is given below, read back
+309.15 x 493.13 um, 152,451 um2 in the sign-off report. The placement is given below, read back
 from the GDS of ``bin/bukref layout`` on this tree with KLayout, and each cell's share is its own
 area in the same sign-off report over the top cell's.
 
@@ -343,31 +343,33 @@ area in the same sign-off report over the top cell's.
    * - bukref_opamp
      - (-0.70, -0.70)
      - as drawn
-     - 63.4 %
+     - 62.9 %
    * - bukref_startup
-     - (-0.84, 338.87)
+     - (-0.84, 333.00)
      - upside down
      - 0.7 %
    * - bukref_qarray
-     - (41.72, 342.85)
+     - (41.72, 336.98)
      - as drawn
-     - 17.3 %
+     - 18.9 %
    * - bukref_rsil_row
-     - (241.49, 341.77)
+     - (241.49, 335.90)
      - as drawn
      - 0.2 %
    * - bukref_rppd_array
-     - (246.99, 432.35)
+     - (246.99, 426.48)
      - upside down
-     - 1.9 %
+     - 2.1 %
 
 The op-amp stands at the bottom with its ports at the top of its trunks. Above it a channel of
 Metal4 tracks, one a net, joins the ports of all cells, and each port meets its track through a
 Metal3 riser and two Via3 cuts. The tracks lie, bottom up, in the order VDD, VSS, PB, VREF, A and B.
 VDD runs only from the left edge to the op-amp's VDD port, which lies left of the op-amp's inputs,
 so no riser of A or B passes under it, and the plan is refused if any wire of A, B, T, E1 or E2
-lies under a VDD wire (``bukref::top::check_plan``). The op-amp's output stage (MD at 251 to
-270 um, ML at 127 to 188 um in the op-amp's frame) lies more than 60 um below the channel.
+lies under a VDD wire (``bukref::top::check_plan``). The op-amp's output stage (MD at 245 to
+264 um, ML at 76 to 137 um in the op-amp's frame) lies more than 50 um below the channel. Inside
+the op-amp and the start-up, the cells' own trunks of A and B run near their VDD and VREF wiring,
+which the plan's check does not see (bukref design review, section 5, finding 23).
 
 The start-up stands above the channel at the left, turned upside down so that its ports face the
 channel. The core stands beside it inside one substrate-tie ring to VSS. The npn array is at the
