@@ -299,9 +299,10 @@ figures of the extracted block come from ``signoff run signoff/bandgap.toml`` on
      - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with the top cell extracted, and
        the slowest tc sample of that sign-off pass. Covered. With the supplies of the extracted
        top cell lumped (Layout of the arrays, section 6), the tc benches at maxord 1 and the stab
-       bench at a gmin of 1e-10 S, ``make test`` took 1,945 s (spec 1,176 s, faults 401 s for six
-       entries), and the slowest tc run took 30 s (slow corner), the slowest sample 18 s, against
-       the bench's 5 minutes.
+       bench at a gmin of 1e-10 S, the clean-clone ``.ci/run`` of commit 6766cbb under
+       ``taskset -c 0,1`` gave ``make test took 1945 s`` (spec 1,176 s, faults 401 s for six
+       entries), and its slowest tc run took 30 s (slow corner), its slowest sample 18 s, against
+       the bench's 5 minutes. The same run of commit d43f27e took 1,927 s.
    * - 17
      - A sweep in 15 C steps outward from 27 C ends at 117 and -33 C, so the box TC reads 9 to
        16 % low.
