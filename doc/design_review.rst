@@ -331,10 +331,10 @@ figures of the extracted block come from ``signoff run signoff/bandgap.toml`` on
 5 Review of the top cell
 ========================
 
-The top cell of issue 16 and its extraction (Layout of the arrays, sections 6 and 12) were reviewed
-once by a reviewer with no part in them, given only the specification, the issue and those two
+The top cell of issue 16 and its extraction (Layout of the arrays, sections 6 and 12) were examined
+once by a helper with no part in them, given only the specification, the issue and those two
 sections. The reviewer ran 45 operating points and 1 kHz AC analyses on copies of both extracted
-netlists at tt, slow and fast and -40, 27 and 125 C, read the GDS with KLayout, and counted by hand
+netlists at tt, slow and fast and -40, 27 and 125 C, read the GDS with KLayout, and estimated from it
 the resistance of paths that neither netlist holds. Those resistances were added to the netlist as
 lumped resistors, so the effects below are estimates, not sign-off figures. No row or limit was
 eased. The findings are given below with their state.
@@ -351,7 +351,7 @@ eased. The findings are given below with their state.
    * - 19
      - The core's VSS return is in no simulated netlist. Sign-off's extraction puts every
        npn13G2 terminal on the VSS port, because Magic extracts no resistance in the wires to an
-       npn13G2. By hand count the return is about 27 ohm (50 ohm at the largest via resistance),
+       npn13G2. By an estimate from the GDS the return is about 27 ohm (50 ohm at the largest via resistance),
        and 1.91 ohm of it is VSS track that also carries the op-amp's 17 to 28 uA, because the
        core's tap lies between the VSS pin and the op-amp's VSS port. Lumped in, it raised VREF
        by 0.40 mV and the typical box TC by 2.5 ppm/C (4.6 ppm/C at 55 ohm), so tc_box_typ could
@@ -364,7 +364,7 @@ eased. The findings are given below with their state.
        in the sizing.
    * - 20
      - E1 and E2 carry no wiring resistance in either netlist, so the joins drawn alike in the
-       top cell are not compared inside the cells. By hand count E1 has 18 to 27 ohm and E2
+       top cell are not compared inside the cells. By an estimate from the GDS E1 has 18 to 27 ohm and E2
        about 18 ohm; each ohm moves VREF by -53 uV (E1) or +59 uV (E2).
      - medium
      - The same column pitch, cuts per unit of current and pin wiring on both paths, and both
