@@ -516,8 +516,9 @@ point alone. The wiring lowers the unity gain by 1.4 % and the phase there by 3.
 ``signoff run signoff/bandgap.toml`` on the tree of this text measures the rows of the tc and line
 benches on ``netlist/bukref_bandgap.spice`` at tt, slow and fast and over 40 mismatch samples at
 tt. The tc bench sweeps from 27 C out to 125 C in steps of 14 C and down to -40 C in steps of
-13.4 C, and its post script ``bin/bukref measure tc`` prints the figures. The line bench sweeps
-the supply from 2.7 to 3.6 V in steps of 0.1 V at -40, 27 and 125 C. Every row below is met on
+13.4 C, and its post script ``bin/bukref measure tc`` prints the figures. The line bench took
+the supply from 2.7 to 3.6 V in steps of 0.1 V at -40, 27 and 125 C, then by a dc sweep and now by
+a stepped transient (section 13). Every row below is met on
 the schematic. Each still stands in ``signoff/pending``, because its item after extraction waits
 for the layout of the block.
 
@@ -699,3 +700,50 @@ points (``optran``) and a nodeset of every net of the op-amp from the schematic'
 each finished some of these runs and lost others, so none was taken. The row stands in
 ``signoff/pending`` with these figures.
 
+
+13 Bench convergence on the extracted block
+===========================================
+
+The sign-off run of CI on commit f2471b5 failed: the line bench at ff and 125 C, on the extracted
+top cell, had not finished after 5 minutes, so line_reg and idd_3v3 had no value there. The same
+deck finished in 7 s on this machine. Its dc sweep starts with a Newton step from the first
+guess, which fails on the extracted block, and ngspice then steps gmin; there the HBT model's
+self-heating reports a NaN, and a stack sample of a stalled run showed ngspice inside the sparse
+solver's factorisation. Whether a run gets through is a matter of rounding: when the deck's
+temperature was moved by 0.001 to 0.2 C (16 variants), 3 of 16 did not finish in 90 s, and all
+that finished gave the same figures. That is taken as a stand-in for another machine's
+arithmetic.
+
+**What blocks Newton.** An npn13G2 whose base and emitter sit at one voltage does not converge
+by Newton in ngspice 45: a deck with one npn13G2 with every terminal on ground, and no other
+device, needs gmin stepping, and with ``set ngdebug`` ngspice names the unit's substrate node as
+NaN (``tests/cases/npn_dummy_op.sp``; with ``selft=0`` there is no NaN, but gmin stepping is
+still needed). The extracted npn array holds 110 dummy units with every terminal on VSS, and the
+op-amp's bias cell has dummies too, while the schematic has none; the schematic's line deck at ff
+and 125 C converges without gmin stepping. In the stab deck at fast and 27 C, given a first guess
+of every net from a transient operating point, Newton failed with the dummies in place, converged
+once they were taken out, and failed again with a single dummy left in. The dummies are not the
+only obstacle: with all of them taken out, the stab deck with its usual first guess of six nets
+still needed gmin stepping, met the NaN, and stalled in 2 of 16 temperature variants. These runs
+were made once outside CI on the decks of the sign-off run of f2471b5.
+
+**Line bench.** The supply now steps through the levels, each held 100 us after a 5 us edge, in a
+transient whose operating point comes from a transient from rest (``optran 0 0 0 100n 100u 0``),
+and VREF is read at the end of every hold. No run solves an operating point by Newton from
+scratch. On the ff and 125 C deck, and on the slow and -40 C deck, all 16 temperature variants of
+each finished, in 16 to 19 s. The stepped supply gives 0.472 mV and 46.937 uA at ff and 125 C,
+where the dc sweep gave 0.471 mV and 46.937 uA, and ``tests/line.test`` compares both forms on
+the schematic at tt and 27 C within 20 uV and 0.1 %.
+
+**AC benches.** An AC analysis needs the operating point that Newton converges to. A transient
+operating point (optran) is not one: with it the psrr deck at tt and 27 C gave 62.07 dB where the
+Newton operating point gave 62.85 dB, and a transient of the same block with 20 mV at 1 kHz on
+VDD, read by ngspice's Fourier analysis, gave 14.41 uV on VREF, that is 62.85 dB. The stab deck
+moved from 65.7 to 55.1 kHz with the transient operating point. The psrr bench keeps gmin stepping
+from the start; all 16 temperature variants and 12 variants with VDD moved by up to 21 uV
+finished at ff and 125 C. The stab bench at fast and 27 C with no load stalled in 1 of 16
+temperature variants and 2 of 12 supply variants, and KLU, more Newton iterations, source
+stepping alone, a gmin of 1e-12 and a second pass from a first guess of every net each failed or
+stalled in some variants. The stab bench is unchanged and stands open in ``signoff/pending`` as
+``bukref:bench_convergence``. A route that these runs leave open is a first guess of every net
+from a transient operating point on a block whose npn units are never all at one voltage.

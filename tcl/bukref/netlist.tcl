@@ -18,9 +18,13 @@ namespace eval bukref::netlist {
     # datasheet form, in C at most
     variable tc_steps {tc 15 tc_datasheet 5}
 
-    # Supply sweep of the line bench, V
+    # Supply levels of the line bench, V, and the one where the supply
+    # current is read. Each level is held line_hold s after an edge of
+    # line_edge s, and VREF is read at the end of the hold.
     variable line_sweep {2.7 3.6 0.1}
     variable line_point 3.3
+    variable line_hold 100e-6
+    variable line_edge 5e-6
 
     # Capacitor on VREF in every bench, F
     variable bench_load 5p
@@ -614,16 +618,82 @@ proc bukref::netlist::step_bench {command nets} {
     return "[join $lines \n]\n"
 }
 
-proc bukref::netlist::line_bench {command nets} {
+# The supply levels of the line bench as a list of {level time} pairs,
+# time being the end of the level's hold, in s
+proc bukref::netlist::line_levels {} {
     variable line_sweep
+    variable line_hold
+    lassign $line_sweep from to step
+    set count [expr {int(round(($to - $from) / $step)) + 1}]
+    if {$count < 2 || abs($from + ($count - 1) * $step - $to) > 1e-9} {
+        error "line sweep $line_sweep does not reach its end in whole steps"
+    }
+    set levels {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend levels [format %.4g [expr {$from + $k * $step}]] [expr {($k + 1) * $line_hold}]
+    }
+    return $levels
+}
+
+# The supply of the line bench steps through the levels and holds each one;
+# VREF is read at the end of every hold. A dc sweep of the extracted block
+# started each run with a Newton step from the first guess, which fell into
+# gmin stepping and, at ff and 125 C, did not finish in 5 minutes on one
+# machine; it finished in 7 s on another. The operating point is reached by
+# a transient from rest at the first level instead (ngspice's optran), and
+# each later level by the transient itself, so no run solves from scratch.
+proc bukref::netlist::line_bench {command nets} {
     variable line_point
-    set lines [bench_head line.sp "VREF and supply current over the supply" $command $nets]
-    lappend lines ".control"
-    lappend lines "dc Vdd [join $line_sweep { }]"
-    lappend lines "meas dc vref_max max v(vref)"
-    lappend lines "meas dc vref_min min v(vref)"
-    lappend lines "meas dc idd_point find i(vdd) at=$line_point"
-    lappend lines "let dvref_mv = (vref_max - vref_min) * 1e3"
+    variable line_edge
+    variable bench_load
+    variable point_cap
+    set text "VREF and supply current over the supply"
+    set levels [line_levels]
+    set pwl {}
+    set previous {}
+    foreach {level end} $levels {
+        if {$previous eq ""} {
+            lappend pwl 0 $level
+        } else {
+            lappend pwl [format %gu [expr {([lindex $previous 1] + $line_edge) * 1e6}]] $level
+        }
+        lappend pwl [format %gu [expr {$end * 1e6}]] $level
+        set previous [list $level $end]
+    }
+    set lines [list "* line.sp: $text"]
+    lappend lines {*}[banner line.sp $text $command]
+    lappend lines ".include ../netlist/bukref_bandgap.spice" ""
+    lappend lines "Vdd vdd 0 pwl([join $pwl { }])"
+    lappend lines "Xdut vdd vref 0 bukref_bandgap"
+    lappend lines "Cload vref 0 $bench_load" ""
+    lappend lines "* The loop's gain leaves VREF loose by up to 1 mV at ngspice's default" \
+        "* reltol, so it is tightened, and every node has a shunt of 1 Tohm." \
+        ".option reltol=1e-4 rshunt=1e12" ""
+    set stop [format %gu [expr {[lindex $levels end] * 1e6}]]
+    lappend lines ".control" "optran 0 0 0 100n 100u 0" "stop after $point_cap" "tran 1u $stop 0 5u"
+    set names {}
+    set point ""
+    set k 0
+    foreach {level end} $levels {
+        set at [format %gu [expr {$end * 1e6}]]
+        lappend lines "meas tran vref_$k find v(vref) at=$at"
+        lappend names vref_$k
+        if {abs($level - $line_point) < 1e-9} {
+            set point $at
+        }
+        incr k
+    }
+    if {$point eq ""} {
+        error "the line bench's levels do not hold $line_point V"
+    }
+    lappend lines "meas tran idd_point find i(vdd) at=$point"
+    lappend lines "let held = vector($k)"
+    set k 0
+    foreach name $names {
+        lappend lines "let held\[$k\] = $name"
+        incr k
+    }
+    lappend lines "let dvref_mv = (vecmax(held) - vecmin(held)) * 1e3"
     lappend lines "let idd_3v3_ua = -idd_point * 1e6"
     lappend lines "print dvref_mv idd_3v3_ua"
     lappend lines ".endc" ".end"
