@@ -745,5 +745,13 @@ finished at ff and 125 C. The stab bench at fast and 27 C with no load stalled i
 temperature variants and 2 of 12 supply variants, and KLU, more Newton iterations, source
 stepping alone, a gmin of 1e-12 and a second pass from a first guess of every net each failed or
 stalled in some variants. The stab bench is unchanged and stands open in ``signoff/pending`` as
-``bukref:bench_convergence``. A route that these runs leave open is a first guess of every net
-from a transient operating point on a block whose npn units are never all at one voltage.
+``bukref:bench_convergence``.
+
+A second pass was tried once outside CI on the 18 stab decks of that sign-off run: a transient
+operating point first, then a deck with a ``.nodeset`` of every net from it, the npn units whose
+terminals are all on one net left out (they carry no current and touch no other net), and Newton
+alone (``optran 1 0 0 0 100u 0``). 16 of the 18 converged in 14 to 19 s, and on the fast and
+27 C deck all 28 variants converged, with pm_deg within 0.001 deg of each other and 0.03 deg of
+the sign-off run's 83.28 deg. Both slow and 125 C decks ran 2000 Newton iterations without
+converging, with no net left moving, and converged only by gmin stepping, which met the NaN
+again. The route is not taken until that case is understood.

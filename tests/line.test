@@ -61,20 +61,20 @@ test levels-4 {a sweep that runs down is read in its own order} -body {
 # ------------------------------------------------------------------------------
 
 test bench-1 {VREF is read at the end of every hold, the current at 3.3 V} -body {
-    set text [bukref::netlist::line_bench "test" {}]
+    set text [bukref::netlist::line_bench "test"]
     list [llength [regexp -all -inline -line {^meas tran vref_\d+ find v\(vref\) at=\S+$} $text]] \
         [regexp -line -inline {^meas tran vref_9 find v\(vref\) at=\S+$} $text] \
         [regexp -line -inline {^meas tran idd_point find i\(vdd\) at=\S+$} $text]
 } -result {10 {{meas tran vref_9 find v(vref) at=1000u}} {{meas tran idd_point find i(vdd) at=700u}}}
 
 test bench-2 {each edge of the supply takes 5 us and starts where a hold ends} -body {
-    set text [bukref::netlist::line_bench "test" {}]
+    set text [bukref::netlist::line_bench "test"]
     regexp -line {^Vdd vdd 0 pwl\((.*)\)$} $text -> points
     lrange $points 0 7
 } -result {0 2.7 100u 2.7 105u 2.8 200u 2.8}
 
 test bench-3 {levels that never hold the current's supply are refused} -body {
-    with_line {line_point 3.35} {bukref::netlist::line_bench "test" {}}
+    with_line {line_point 3.35} {bukref::netlist::line_bench "test"}
 } -returnCodes error -result {the line bench's levels do not hold 3.35 V}
 
 # ------------------------------------------------------------------------------

@@ -642,23 +642,29 @@ proc bukref::netlist::line_levels {} {
 # machine; it finished in 7 s on another. The operating point is reached by
 # a transient from rest at the first level instead (ngspice's optran), and
 # each later level by the transient itself, so no run solves from scratch.
-proc bukref::netlist::line_bench {command nets} {
+proc bukref::netlist::line_bench {command} {
     variable line_point
     variable line_edge
     variable bench_load
     variable point_cap
     set text "VREF and supply current over the supply"
-    set levels [line_levels]
     set pwl {}
-    set previous {}
-    foreach {level end} $levels {
-        if {$previous eq ""} {
-            lappend pwl 0 $level
-        } else {
-            lappend pwl [format %gu [expr {([lindex $previous 1] + $line_edge) * 1e6}]] $level
+    set reads {}
+    set held {}
+    set point ""
+    set start 0
+    foreach {level end} [line_levels] {
+        set at [format %gu [expr {$end * 1e6}]]
+        lappend pwl [expr {$start == 0 ? 0 : [format %gu [expr {$start * 1e6}]]}] $level $at $level
+        set start [expr {$end + $line_edge}]
+        lappend reads "meas tran vref_[llength $held] find v(vref) at=$at"
+        lappend held "let held\[[llength $held]\] = vref_[llength $held]"
+        if {abs($level - $line_point) < 1e-9} {
+            set point $at
         }
-        lappend pwl [format %gu [expr {$end * 1e6}]] $level
-        set previous [list $level $end]
+    }
+    if {$point eq ""} {
+        error "the line bench's levels do not hold $line_point V"
     }
     set lines [list "* line.sp: $text"]
     lappend lines {*}[banner line.sp $text $command]
@@ -669,30 +675,9 @@ proc bukref::netlist::line_bench {command nets} {
     lappend lines "* The loop's gain leaves VREF loose by up to 1 mV at ngspice's default" \
         "* reltol, so it is tightened, and every node has a shunt of 1 Tohm." \
         ".option reltol=1e-4 rshunt=1e12" ""
-    set stop [format %gu [expr {[lindex $levels end] * 1e6}]]
-    lappend lines ".control" "optran 0 0 0 100n 100u 0" "stop after $point_cap" "tran 1u $stop 0 5u"
-    set names {}
-    set point ""
-    set k 0
-    foreach {level end} $levels {
-        set at [format %gu [expr {$end * 1e6}]]
-        lappend lines "meas tran vref_$k find v(vref) at=$at"
-        lappend names vref_$k
-        if {abs($level - $line_point) < 1e-9} {
-            set point $at
-        }
-        incr k
-    }
-    if {$point eq ""} {
-        error "the line bench's levels do not hold $line_point V"
-    }
-    lappend lines "meas tran idd_point find i(vdd) at=$point"
-    lappend lines "let held = vector($k)"
-    set k 0
-    foreach name $names {
-        lappend lines "let held\[$k\] = $name"
-        incr k
-    }
+    lappend lines ".control" "optran 0 0 0 100n 100u 0" "stop after $point_cap" "tran 1u $at 0 5u"
+    lappend lines {*}$reads "meas tran idd_point find i(vdd) at=$point"
+    lappend lines "let held = vector([llength $held])" {*}$held
     lappend lines "let dvref_mv = (vecmax(held) - vecmin(held)) * 1e3"
     lappend lines "let idd_3v3_ua = -idd_point * 1e6"
     lappend lines "print dvref_mv idd_3v3_ua"
@@ -769,7 +754,7 @@ proc bukref::netlist::run {root spec_path command} {
         bukref::spec::write_file [lindex $written end] [tc_bench $name $step $command $nets]
     }
     lappend written [file join $benches line.sp]
-    bukref::spec::write_file [lindex $written end] [line_bench $command $nets]
+    bukref::spec::write_file [lindex $written end] [line_bench $command]
 
     set cells [subckts $text]
     foreach {name text} [list \
