@@ -8,9 +8,11 @@ Benches at the crossings of the ranges
 
 The sign-off corners hold MOS, resistor, capacitor and HBT corners together: slow is ss with wcs
 at 2.7 V and fast is ff with bcs at 3.6 V. The crossings below mix the ranges where the
-specification allows it, and each bench of the block ran once at each crossing on the schematic,
-outside CI. Every row of the specification is met at every crossing, so no crossing was added to
-the sign-off corners.
+specification allows it, and each bench of the block ran once at each crossing, outside CI: first
+on the schematic (section 3), then on the extracted block (section 2). On the schematic every row
+was met at every crossing. On the extracted block tc_box misses its 40 ppm/C at res_bcs_hbt_wcs
+with 43.8 ppm/C; that crossing is not a sign-off corner, and the miss stands in
+``signoff/pending`` as ``bukref:crossing_res_bcs_hbt_wcs`` with its figure.
 
 1 Crossings
 ===========
@@ -47,16 +49,109 @@ The crossings are the corners of ``signoff/crossings.toml``, listed below.
      - 27 C
 
 The tc bench sweeps temperature from -40 to 125 C itself, so its temperature column does not
-apply. The other benches run at the crossing's temperature, and the line bench sweeps the supply
+apply. The other benches run at the crossing's temperature, and the line bench takes the supply
 from 2.7 to 3.6 V at that temperature. Each bench ran once at each crossing with the command below,
-for BENCH in tc, line, startup and psrr, and with ``--at cload=0,100p`` for stab.
+for BENCH in tc, line, startup and psrr, and with ``--at cload=0,100p`` for stab; the schematic's
+runs added ``--schematic``.
 
 ::
 
-    signoff sim signoff/crossings.toml BENCH --corner CROSSING --schematic --samples 0
+    signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0
 
-2 Results
-=========
+2 Results on the extracted block
+================================
+
+These runs used the benches of commit e7f7dc3 and the cells and extracted top cell that
+``signoff/crossings.toml`` names, built from f2471b5, whose layout e7f7dc3 keeps. The line bench
+is the stepped one of the sizing document, section 13. Every run converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vref_27c (V)
+     - tc_box_ppm
+     - regulation_misses
+     - model_err_mv
+     - dvref_mv
+     - idd_3v3_ua
+   * - slow_cold
+     - 1.2092
+     - 30.43
+     - 0
+     - 12.51
+     - 0.414
+     - 23.2
+   * - fast_hot_low
+     - 1.1987
+     - 7.71
+     - 0
+     - 2.32
+     - 0.472
+     - 46.9
+   * - res_bcs_hbt_wcs
+     - 1.2150
+     - 43.81 (limit 40)
+     - 0
+     - 19.72
+     - 0.428
+     - 35.8
+   * - res_wcs_hbt_bcs
+     - 1.1927
+     - 19.32
+     - 0
+     - 9.67
+     - 0.544
+     - 29.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_settle_us
+     - vref_final (V)
+     - npn_vmax (V)
+     - psrr_1k_db
+     - pm_deg, 0 pF
+     - pm_deg, 100 pF
+   * - slow_cold
+     - 43.4
+     - 1.2064
+     - 0.771
+     - 70.9
+     - 85.0
+     - 69.8
+   * - fast_hot_low
+     - 28.1
+     - 1.1977
+     - 0.515
+     - 68.9
+     - 83.3
+     - 68.1
+   * - res_bcs_hbt_wcs
+     - 30.4
+     - 1.2150
+     - 0.679
+     - 64.1
+     - 84.1
+     - 69.3
+   * - res_wcs_hbt_bcs
+     - 34.0
+     - 1.1927
+     - 0.667
+     - 61.8
+     - 84.3
+     - 69.7
+
+The crossing of bcs resistors with wcs HBTs gave 36.33 ppm/C on the schematic and 43.81 ppm/C
+extracted, and its model_err_mv grew from 15.75 to 19.72 mV. The sign-off corners move the
+resistor and HBT corners together, and there the extracted block gives at most 30.43 ppm/C (slow).
+The extracted rsil row adds 21 ohm of contacts and wiring in series with R2, which the sizing does
+not yet hold (the prediction row). That wiring is the likely cause of the larger miss where the
+resistor and HBT corners part, but no run has separated it from the rest of the extraction.
+
+3 Results on the schematic
+==========================
 
 The DC benches gave the figures below. model_err_mv is held only at tt by the specification, and
 is given here to show how far the sizing model moves at each crossing.

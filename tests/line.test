@@ -35,14 +35,14 @@ proc with_line {settings body} {
 # Supply levels
 # ------------------------------------------------------------------------------
 
-test levels-1 {ten levels from 2.7 to 3.6 V, each read 100 us after the last} -body {
+test levels-1 {ten levels from 2.7 to 3.6 V after a hold at the corner's supply, each read 100 us after the last} -body {
     set levels [bukref::netlist::line_levels]
     set ends {}
     foreach {level end} $levels {
         lappend ends [format %.0f [expr {$end * 1e6}]]
     }
     list [expr {[llength $levels] / 2}] [lindex $levels 0] [lindex $levels end-1] $ends
-} -result {10 2.7 3.6 {100 200 300 400 500 600 700 800 900 1000}}
+} -result {10 2.7 3.6 {200 300 400 500 600 700 800 900 1000 1100}}
 
 test levels-2 {a sweep that overshoots its end by half a step is refused} -body {
     with_line {line_sweep {2.7 3.65 0.1}} {bukref::netlist::line_levels}
@@ -54,7 +54,7 @@ test levels-3 {a sweep of one level is refused} -body {
 
 test levels-4 {a sweep that runs down is read in its own order} -body {
     with_line {line_sweep {3.6 2.7 -0.3}} {bukref::netlist::line_levels}
-} -result {3.6 0.0001 3.3 0.0002 3 0.00030000000000000003 2.7 0.0004}
+} -result {3.6 0.0002 3.3 0.00030000000000000003 3 0.0004 2.7 0.0005}
 
 # ------------------------------------------------------------------------------
 # The bench's text
@@ -65,13 +65,13 @@ test bench-1 {VREF is read at the end of every hold, the current at 3.3 V} -body
     list [llength [regexp -all -inline -line {^meas tran vref_\d+ find v\(vref\) at=\S+$} $text]] \
         [regexp -line -inline {^meas tran vref_9 find v\(vref\) at=\S+$} $text] \
         [regexp -line -inline {^meas tran idd_point find i\(vdd\) at=\S+$} $text]
-} -result {10 {{meas tran vref_9 find v(vref) at=1000u}} {{meas tran idd_point find i(vdd) at=700u}}}
+} -result {10 {{meas tran vref_9 find v(vref) at=1100u}} {{meas tran idd_point find i(vdd) at=800u}}}
 
-test bench-2 {each edge of the supply takes 5 us and starts where a hold ends} -body {
+test bench-2 {the supply holds the corner's level first; each edge takes 5 us from the end of a hold} -body {
     set text [bukref::netlist::line_bench "test"]
     regexp -line {^Vdd vdd 0 pwl\((.*)\)$} $text -> points
-    lrange $points 0 7
-} -result {0 2.7 100u 2.7 105u 2.8 200u 2.8}
+    string match {0 {vdd} 100u {vdd} 105u 2.7 200u 2.7 205u 2.8 *} $points
+} -result 1
 
 test bench-3 {levels that never hold the current's supply are refused} -body {
     with_line {line_point 3.35} {bukref::netlist::line_bench "test"}
@@ -94,7 +94,7 @@ set text [bukref::opamp::bench_deck [dict get $paths models] [file join $root be
 bukref::spec::write_file $stepped $text
 lassign $bukref::netlist::line_sweep from to step
 set dc_text $text
-regsub -line {^Vdd vdd 0 pwl\(.*\)$} $dc_text "Vdd vdd 0 $from" dc_text
+regsub -line {^Vdd vdd 0 pwl\(.*\)$} $dc_text "Vdd vdd 0 {vdd}" dc_text
 regsub {\.control\n.*\.endc} $dc_text [join [list .control "dc Vdd $from $to $step" \
     "meas dc vref_max max v(vref)" "meas dc vref_min min v(vref)" \
     "meas dc idd_point find i(vdd) at=$bukref::netlist::line_point" \

@@ -619,7 +619,8 @@ proc bukref::netlist::step_bench {command nets} {
 }
 
 # The supply levels of the line bench as a list of {level time} pairs,
-# time being the end of the level's hold, in s
+# time being the end of the level's hold, in s. The first hold, before
+# them, is at the corner's own supply.
 proc bukref::netlist::line_levels {} {
     variable line_sweep
     variable line_hold
@@ -630,32 +631,34 @@ proc bukref::netlist::line_levels {} {
     }
     set levels {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend levels [format %.4g [expr {$from + $k * $step}]] [expr {($k + 1) * $line_hold}]
+        lappend levels [format %.4g [expr {$from + $k * $step}]] [expr {($k + 2) * $line_hold}]
     }
     return $levels
 }
 
-# The supply of the line bench steps through the levels and holds each one;
-# VREF is read at the end of every hold. A dc sweep of the extracted block
-# started each run with a Newton step from the first guess, which fell into
-# gmin stepping and, at ff and 125 C, did not finish in 5 minutes on one
-# machine; it finished in 7 s on another. The operating point is reached by
-# a transient from rest at the first level instead (ngspice's optran), and
-# each later level by the transient itself, so no run solves from scratch.
+# The supply of the line bench starts at the corner's supply, then steps
+# through the levels and holds each one; VREF is read at the end of every
+# hold. A dc sweep of the extracted block started each run with a Newton
+# step from the first guess, which fell into gmin stepping and, at ff and
+# 125 C, did not finish in 5 minutes on one machine; it finished in 7 s on
+# another. The operating point at the corner's supply is reached by a
+# transient from rest instead (ngspice's optran), and each level by the
+# transient itself, so no run solves from scratch.
 proc bukref::netlist::line_bench {command} {
     variable line_point
     variable line_edge
     variable bench_load
     variable point_cap
     set text "VREF and supply current over the supply"
-    set pwl {}
+    variable line_hold
+    set pwl [list 0 {{vdd}} [format %gu [expr {$line_hold * 1e6}]] {{vdd}}]
     set reads {}
     set held {}
     set point ""
-    set start 0
+    set start [expr {$line_hold + $line_edge}]
     foreach {level end} [line_levels] {
         set at [format %gu [expr {$end * 1e6}]]
-        lappend pwl [expr {$start == 0 ? 0 : [format %gu [expr {$start * 1e6}]]}] $level $at $level
+        lappend pwl [format %gu [expr {$start * 1e6}]] $level $at $level
         set start [expr {$end + $line_edge}]
         lappend reads "meas tran vref_[llength $held] find v(vref) at=$at"
         lappend held "let held\[[llength $held]\] = vref_[llength $held]"
@@ -671,7 +674,8 @@ proc bukref::netlist::line_bench {command} {
     lappend lines ".include ../netlist/bukref_bandgap.spice" ""
     lappend lines "Vdd vdd 0 pwl([join $pwl { }])"
     lappend lines "Xdut vdd vref 0 bukref_bandgap"
-    lappend lines "Cload vref 0 $bench_load" ""
+    lappend lines "Cload vref 0 $bench_load"
+    lappend lines ".param vdd=3.3" ""
     lappend lines "* The loop's gain leaves VREF loose by up to 1 mV at ngspice's default" \
         "* reltol, so it is tightened, and every node has a shunt of 1 Tohm." \
         ".option reltol=1e-4 rshunt=1e12" ""
