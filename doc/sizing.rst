@@ -725,33 +725,84 @@ of every net from a transient operating point, Newton failed with the dummies in
 once they were taken out, and failed again with a single dummy left in. The dummies are not the
 only obstacle: with all of them taken out, the stab deck with its usual first guess of six nets
 still needed gmin stepping, met the NaN, and stalled in 2 of 16 temperature variants. These runs
-were made once outside CI on the decks of the sign-off run of f2471b5.
+were made once outside CI, on sign-off decks of this machine's build of the f2471b5 layout.
 
-**Line bench.** The supply now steps through the levels, each held 100 us after a 5 us edge, in a
-transient whose operating point comes from a transient from rest (``optran 0 0 0 100n 100u 0``),
-and VREF is read at the end of every hold. No run solves an operating point by Newton from
-scratch. On the ff and 125 C deck, and on the slow and -40 C deck, all 16 temperature variants of
-each finished, in 16 to 19 s. The stepped supply gives 0.472 mV and 46.937 uA at ff and 125 C,
-where the dc sweep gave 0.471 mV and 46.937 uA, and ``tests/line.test`` compares both forms on
-the schematic at tt and 27 C within 20 uV and 0.1 %.
+**Line bench.** The supply now starts at the corner's own level, where the operating point comes
+from a transient from rest (``optran 0 0 0 100n 100u 0``), and then steps through the levels from
+2.7 to 3.6 V, each held 100 us after a 5 us edge, in one transient; VREF is read at the end of
+every hold. No run solves an operating point by Newton from scratch. The deck names ``{vdd}``
+only for that first hold, because sign-off refuses a deck that never uses it. On the ff and
+125 C deck all 16 temperature variants finished, in 17 to 20 s, with 0.469 or 0.470 mV; a first
+form that started at 2.7 V also finished all 16 variants there and at slow and -40 C. The
+stepped supply gives 0.469 mV and 46.937 uA at ff and 125 C, where the dc sweep gave 0.471 mV
+and 46.937 uA (``signoff sim signoff/bandgap.toml line --corner fast``), and ``tests/line.test``
+compares both forms on the schematic at tt and 27 C within 20 uV and 0.1 %. The stepped form
+takes about 17 s a run against 7 s for the dc sweep, and the line rows run 49 times a sign-off.
 
 **AC benches.** An AC analysis needs the operating point that Newton converges to. A transient
 operating point (optran) is not one: with it the psrr deck at tt and 27 C gave 62.07 dB where the
 Newton operating point gave 62.85 dB, and a transient of the same block with 20 mV at 1 kHz on
 VDD, read by ngspice's Fourier analysis, gave 14.41 uV on VREF, that is 62.85 dB. The stab deck
-moved from 65.7 to 55.1 kHz with the transient operating point. The psrr bench keeps gmin stepping
-from the start; all 16 temperature variants and 12 variants with VDD moved by up to 21 uV
-finished at ff and 125 C. The stab bench at fast and 27 C with no load stalled in 1 of 16
-temperature variants and 2 of 12 supply variants, and KLU, more Newton iterations, source
+crossed 0 dB at 54.8 kHz with the transient operating point, against 65.7 kHz. The psrr bench
+keeps gmin stepping from the start; all 16 temperature variants and 12 variants with VDD moved by
+up to 21 uV finished at ff and 125 C. The stab bench at fast and 27 C with no load stalled in 1 of
+16 temperature variants and 2 of 12 supply variants, and KLU, more Newton iterations, source
 stepping alone, a gmin of 1e-12 and a second pass from a first guess of every net each failed or
 stalled in some variants. The stab bench is unchanged and stands open in ``signoff/pending`` as
 ``bukref:bench_convergence``.
 
-A second pass was tried once outside CI on the 18 stab decks of that sign-off run: a transient
+A second pass was tried once outside CI on the 18 stab decks of that build: a transient
 operating point first, then a deck with a ``.nodeset`` of every net from it, the npn units whose
 terminals are all on one net left out (they carry no current and touch no other net), and Newton
 alone (``optran 1 0 0 0 100u 0``). 16 of the 18 converged in 14 to 19 s, and on the fast and
 27 C deck all 28 variants converged, with pm_deg within 0.001 deg of each other and 0.03 deg of
-the sign-off run's 83.28 deg. Both slow and 125 C decks ran 2000 Newton iterations without
-converging, with no net left moving, and converged only by gmin stepping, which met the NaN
+the sign-off run's 83.28 deg. Both slow and 125 C decks (0 and 100 pF) failed. On the 0 pF one,
+Newton with a limit of 2000 iterations ran for 200 s without converging, with no net marked as
+still moving, and the deck converged only once gmin stepping was allowed, which met the NaN
 again. The route is not taken until that case is understood.
+
+
+14 Stretch rows and area on the extracted block
+===============================================
+
+The sign-off run of ``.ci/run`` on commit f0393ca (a clean clone, two cores) judged the stretch
+rows on the extracted top cell. startup_time is met: 43.36 us at slow and -40 C against 50 us,
+with 25.85 us the fastest of the six runs. tc_box_stretch is missed: 10.19 ppm/C at tt against
+5 ppm/C (the typical row, 15 ppm/C, is met). area is missed: the bounding box of
+``bukref_bandgap`` is 152,451 um2 against 50,000 um2. The cells' own boxes, from the same run,
+share it as below; the rest is the wiring channel, the core's tie ring and the spacing between
+cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Share of the top cell
+   * - bukref_opamp
+     - 95,892
+     - 62.9 %
+   * - bukref_qarray
+     - 28,795
+     - 18.9 %
+   * - bukref_rppd_array
+     - 3,243
+     - 2.1 %
+   * - bukref_startup
+     - 1,089
+     - 0.7 %
+   * - bukref_rsil_row
+     - 301
+     - 0.2 %
+   * - Channel, ring and spacing
+     - 23,131
+     - 15.2 %
+   * - bukref_bandgap
+     - 152,451
+     - 100 %
+
+The op-amp alone is nearly twice the stretch area, so the area row waits for the compact op-amp
+of a later issue. The line bench's stepped supply uses ngspice's transient operating point, and
+sign-off notes that such a point may leave a node floating or unsettled: every level is held
+95 us after its edge before it is read, and on the schematic the figures match a dc sweep within
+20 uV and 0.1 % (``tests/line.test``).
