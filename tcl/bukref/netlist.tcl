@@ -646,11 +646,11 @@ proc bukref::netlist::line_levels {} {
 # transient itself, so no run solves from scratch.
 proc bukref::netlist::line_bench {command} {
     variable line_point
+    variable line_hold
     variable line_edge
     variable bench_load
     variable point_cap
     set text "VREF and supply current over the supply"
-    variable line_hold
     set pwl [list 0 {{vdd}} [format %gu [expr {$line_hold * 1e6}]] {{vdd}}]
     set reads {}
     set held {}
