@@ -765,11 +765,12 @@ again. The route is not taken until that case is understood.
 14 Stretch rows and area on the extracted block
 ===============================================
 
-The sign-off run of ``.ci/run`` on commit f0393ca (a clean clone, two cores) judged the stretch
-rows on the extracted top cell. startup_time is met: 43.36 us at slow and -40 C against 50 us,
-with 25.85 us the fastest of the six runs. tc_box_stretch is missed: 10.19 ppm/C at tt against
-5 ppm/C (the typical row, 15 ppm/C, is met). area is missed: the bounding box of
-``bukref_bandgap`` is 152,451 um2 against 50,000 um2. The cells' own boxes, from the same run,
+The sign-off run of ``.ci/run`` on commit e7f7dc3 (a clean clone, two cores) judged the stretch
+rows on the extracted top cell. Its line rows had no value, for the reason that f0393ca fixed;
+the tc and start-up benches and the layout have not changed since. startup_time is met: 43.36 us
+at slow and -40 C against 50 us, with 25.85 us the fastest of the six runs. tc_box_stretch is
+missed: 10.19 ppm/C at tt against 5 ppm/C (the typical row, 15 ppm/C, is met). area is missed:
+the bounding box of ``bukref_bandgap`` is 152,451 um2 against 50,000 um2. The cells' own boxes, from the same run,
 share it as below; the rest is the wiring channel, the core's tie ring and the spacing between
 cells.
 
