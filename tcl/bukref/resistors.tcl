@@ -5,7 +5,7 @@
 # and kind D is a dummy. Within a resistor the strips are in chain order.
 
 namespace eval bukref::resistors {
-    namespace export rppd_row rsil_row check_row centroid strip_nets tracks
+    namespace export rppd_row rsil_row check_row centroid strip_nets tracks array_options
 
     # Order of the resistors of the rppd row, also the order of ties
     variable rppd_kinds {R1 Ra Rb Rs Rp}
@@ -18,6 +18,21 @@ namespace eval bukref::resistors {
     variable ports {
         bukref_rppd_array {VREF T A B E1 VSS}
         bukref_rsil_row   {B E2 VSS}
+    }
+
+    # Taps of each array. The op-amp senses A and B at the heads of R1 and
+    # R2, and the block's VREF pin the head of Rs, each on a line that
+    # carries no current. Rb's join to R2 and both E joins leave through
+    # the ring at their strips, so that the E1 and E2 paths are drawn alike.
+    variable taps {
+        bukref_rppd_array {
+            taps     {{A R1 right A/sense} {VREF Rs left VREF/sense} {B Rb edge B/join} {E1 R1 edge E1/join}}
+            internal {A B E1}
+        }
+        bukref_rsil_row {
+            taps     {{B R2 left B/sense} {B R2 edge B/join} {E2 R2 edge E2/join}}
+            internal {B E2}
+        }
     }
 
     # Width of every leaf strip, um
@@ -510,4 +525,36 @@ proc bukref::resistors::rows {resistors width} {
     set rsil [rsil_row $resistors]
     check_row $rsil [dict create R2 [strip $resistors R2]]
     return [list $rppd $rsil]
+}
+
+# ------------------------------------------------------------------------------
+# Options of the two arrays
+# ------------------------------------------------------------------------------
+# The rsil row takes the rows and the first row's distance that give R2's
+# strap and E2's stub exactly the length of R1's and E1's in the rppd
+# array. rppd and rsil are {row nets} of each array. Returns a dict cell ->
+# options of strips::row_array.
+
+proc bukref::resistors::array_options {rppd rsil} {
+    variable ports
+    variable taps
+
+    lassign $rppd rppd_row rppd_nets
+    lassign $rsil rsil_row rsil_nets
+    set rppd_options [dict get $taps bukref_rppd_array]
+    set plan [bukref::strips::track_plan $rppd_row $rppd_nets [dict get $ports bukref_rppd_array] "" $rppd_options]
+    set e1 [lsearch -inline -index 0 [dict get $plan taps] E1]
+    if {$e1 eq "" || [lindex $e1 4] ne "edge"} {
+        error "the rppd array has no E1 tap through the ring"
+    }
+    lassign $e1 - strip end number
+    set r1_length [lindex $rppd_row $strip 2]
+    set r2 [lsearch -inline -index 0 $rsil_row R2]
+    if {$r2 eq ""} {
+        error "the rsil row holds no R2"
+    }
+    set r2_length [lindex $r2 2]
+    set first [expr {[dict get $plan first_track] - ($r1_length - $r2_length) / 2.0}]
+    set rsil_options [dict merge [dict get $taps bukref_rsil_row] [list rows [list $end $number] first_track $first]]
+    return [dict create bukref_rppd_array $rppd_options bukref_rsil_row $rsil_options]
 }

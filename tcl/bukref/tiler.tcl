@@ -24,6 +24,10 @@ namespace eval bukref::tiler {
     variable via2_e2     {2.40 2.60}
     variable via2_y      {1.90 2.60}
 
+    # Metal2 rail of every unit row, which holds the emitters and the
+    # substrate ties, about the unit's origin, um
+    variable rail        {-0.785 0.77}
+
     # Metal4 buses and the VSS straps, um
     variable bus_gap     1.0
     variable bus_width   2.0
@@ -77,6 +81,7 @@ proc bukref::tiler::npn_array {m cell {names {}}} {
     variable bus_gap
     variable bus_width
     variable strap_width
+    variable rail
 
     set map [bukref::qarray::placement_map $m]
     bukref::qarray::check_map $map $m
@@ -187,8 +192,13 @@ proc bukref::tiler::npn_array {m cell {names {}}} {
         [list VSS metal2 $array_left $array_bottom $strap_right $array_top] \
         [list VSS metal2 [expr {$array_right - $strap_width}] $array_bottom $array_right $array_top]]
 
+    set rails {}
+    for {set y 0} {$y < $height} {incr y} {
+        lappend rails [list [expr {$y * $pitch_y + [lindex $rail 0]}] [expr {$y * $pitch_y + [lindex $rail 1]}]]
+    }
+
     select top cell
-    return [dict create cell $cell pins $pins straps $straps \
+    return [dict create cell $cell pins $pins straps $straps rails $rails \
         size [list [expr {$array_right - $array_left}] [expr {$e1_bus_top - $e2_bus_bottom}]] \
         box [list $array_left $e2_bus_bottom $array_right $e1_bus_top]]
 }

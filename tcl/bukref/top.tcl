@@ -17,8 +17,21 @@ namespace eval bukref::top {
     # Channel tracks, bottom up, with their Metal4 widths, um. VDD lies
     # lowest and the core nets highest, so that no core net reaches the
     # VDD track.
-    variable tracks {VDD 2.0 VSS 2.0 PB 1.0 VREF 1.0 A 1.0 B 1.0}
+    variable tracks {VDD 2.0 VSS 2.0 VSS_CORE 4.0 PB 1.0 OUT 1.0 VREF 1.0 A 1.0 B 1.0}
     variable track_space 1.5
+
+    # Tracks that carry one net of the block apart: the op-amp's output
+    # forces VREF at the head of Rs, where the pin's own line senses it, and
+    # the core's emitters return to the VSS pin on a track of their own
+    variable aliases {OUT VREF VSS_CORE VSS}
+
+    # Width of Rb's join to R2 between the two resistor cells, um
+    variable join_width 2.0
+
+    # Core return: width of its Metal3 strap over the npn array's left dummy
+    # column, and the inset of its via arrays, um
+    variable return_width 6.0
+    variable array_inset  0.3
 
     # Ports of the top cell, in the order of its subcircuit
     variable ports {VDD VREF VSS}
@@ -173,6 +186,9 @@ proc bukref::top::plan {parts} {
     variable pad_long
     variable stub_gap
     variable pin_length
+    variable return_width
+    variable array_inset
+    variable join_width
 
     foreach name {qarray rppd rsil opamp startup} {
         if {![dict exists $parts $name]} {
@@ -195,32 +211,38 @@ proc bukref::top::plan {parts} {
     set r [dict get $parts rppd]
     set s [dict get $parts rsil]
     lassign $box(qarray) qx1 qy1 qx2 qy2
-    lassign [find_pin $q E1] - e1_layer - e1y1 e1x2 e1y2
-    lassign [find_pin $q E2] - e2_layer - e2y1 e2x2 e2y2
+    lassign [find_pin $q E1] - e1_layer e1x1 e1y1 e1x2 e1y2
+    lassign [find_pin $q E2] - e2_layer e2x1 e2y1 e2x2 e2y2
     if {$e1_layer ne "metal4" || $e2_layer ne "metal4"} {
         error "the npn array's E1 and E2 must be Metal4 buses"
     }
     set e1_y [expr {($e1y1 + $e1y2) / 2.0}]
     set e2_y [expr {($e2y1 + $e2y2) / 2.0}]
 
-    # Columns right of the array: the VREF drop, then the stacks of both
-    # joins, equally far from the ends of their buses
+    # Columns right of the array: the VREF sense and force drops, then B's
+    # sense drop beside the rsil row
     set vref_x [expr {$qx2 + $column_pitch}]
-    set reach [expr {$vref_x + $column_pitch - min($e1x2, $e2x2)}]
+    set force_x [expr {$vref_x + $column_pitch}]
+    set b_sense_x [expr {$force_x + $column_pitch}]
+
+    # The resistor cells. The rppd array is turned upside down, so that it
+    # hangs from E1 beside the npn array. Each E join leaves the end of its
+    # bus by one reach and meets its pin one gap past the bus, E1 below its
+    # bus and E2 above its own, so that the two joins are mirror images.
+    lassign $box(rppd) rppd_x1 low - high
+    lassign $box(rsil) rsil_x1
+    set flip [list 0.0 0.0 upsidedown $low $high]
+    lassign [moved [find_pin $r E1/join] $flip] - - px1 - px2 e1_pin_end
+    set e1_pin_x [expr {($px1 + $px2) / 2.0}]
+    lassign [find_pin $s E2/join] - - px1 e2_pin_end px2 -
+    set e2_pin_x [expr {($px1 + $px2) / 2.0}]
+    set reach [expr {max($force_x + $column_pitch - $rppd_x1 + $e1_pin_x - $e1x2, \
+        $b_sense_x + $column_pitch - $rsil_x1 + $e2_pin_x - $e2x2)}]
     set e1_stack [expr {$e1x2 + $reach}]
     set e2_stack [expr {$e2x2 + $reach}]
-
-    # The resistor cells, each with its join pin level with its bus
-    set rsil_pin [find_pin $s E2]
-    lassign $rsil_pin - - px1 py1 px2 py2
-    set rsil_place [list [expr {$e2_stack + $half_pad + $stub_gap - $px1}] [expr {$e2_y - ($py1 + $py2) / 2.0}]]
-    # The rppd array is turned upside down, so that it hangs from E1 beside
-    # the npn array instead of standing above it
-    set rppd_pin [find_pin $r E1]
-    lassign $box(rppd) - low - high
-    lassign [moved $rppd_pin [list 0.0 0.0 upsidedown $low $high]] - - px1 py1 px2 py2
-    set rppd_place [list [expr {$e1_stack + $half_pad + $stub_gap - $px1}] [expr {$e1_y - ($py1 + $py2) / 2.0}] \
+    set rppd_place [list [expr {$e1_stack - $e1_pin_x}] [expr {$e1y1 - $stub_gap - $e1_pin_end}] \
         upsidedown $low $high]
+    set rsil_place [list [expr {$e2_stack - $e2_pin_x}] [expr {$e2y2 + $stub_gap - $e2_pin_end}]]
     foreach name {rsil rppd} {
         lassign $box($name) x1 y1 x2 y2
         lassign [set ${name}_place] dx dy
@@ -232,53 +254,66 @@ proc bukref::top::plan {parts} {
     }
     set core_box(qarray) $box(qarray)
 
-    # Joins of E1 and E2, drawn alike: the bus carried on to a stack down to
-    # Metal2, and a Metal2 stub to the resistor's pin
+    # Joins of E1 and E2: the bus carried on to a stack down to Metal2, and
+    # a Metal2 stub to the pin through the resistor cell's ring
     set joins {}
     foreach net {E1 E2} bus_x2 [list $e1x2 $e2x2] bus_y1 [list $e1y1 $e2y1] bus_y2 [list $e1y2 $e2y2] \
             y [list $e1_y $e2_y] x [list $e1_stack $e2_stack] \
-            pin [list [moved $rppd_pin $rppd_place] [moved $rsil_pin $rsil_place]] {
+            pin [list [moved [find_pin $r E1/join] $rppd_place] [moved [find_pin $s E2/join] $rsil_place]] {
         set join [list [rect metal4 $net $bus_x2 $bus_y1 [expr {$x + $half_pad}] $bus_y2]]
         lappend join {*}[stack $net $x $y metal4 metal2 x]
         lassign $pin - - px1 py1 px2 py2
-        lappend join [rect metal2 $net [expr {$x - $half_pad}] [expr {$y - $half_wire}] $px2 [expr {$y + $half_wire}]]
+        set end [expr {$net eq "E1" ? $py2 : $py1}]
+        lappend join [rect metal2 $net [expr {$x - $half_wire}] $y [expr {$x + $half_wire}] $end]
         dict set joins $net [list $bus_x2 $y $join]
         lappend shapes {*}$join
     }
 
-    # VREF from the rppd array's left side down its column
-    lassign [moved [find_pin $r VREF] $rppd_place] - - px1 py1 px2 py2
-    set vref_y [expr {($py1 + $py2) / 2.0}]
-    lappend shapes [rect metal2 VREF [expr {$vref_x - $half_pad}] [expr {$vref_y - $half_wire}] $px2 [expr {$vref_y + $half_wire}]]
-    lappend shapes {*}[stack VREF $vref_x $vref_y metal2 metal3 x]
-    set drops [list [list VREF $vref_x $vref_y]]
-
-    # A and B from the rppd array's right side, each down a column of its
-    # own; B of the rsil row joins B's column on Metal4 over the row
-    lassign $core_box(rppd) - - rppd_x2 -
-    set right_columns {}
-    set column [expr {$rppd_x2 + $column_pitch}]
-    foreach net {A B} {
-        lassign [moved [find_pin $r $net] $rppd_place] - - px1 py1 px2 py2
+    # VREF from the rppd array's left side: the pin's sense line from the
+    # head of Rs, and the op-amp's force line, each down a column of its own
+    set drops {}
+    foreach {name net x} [list VREF/sense VREF $vref_x VREF OUT $force_x] {
+        lassign [moved [find_pin $r $name] $rppd_place] - - px1 py1 px2 py2
         set y [expr {($py1 + $py2) / 2.0}]
-        lappend shapes [rect metal2 $net $px1 [expr {$y - $half_wire}] [expr {$column + $half_pad}] [expr {$y + $half_wire}]]
-        lappend shapes {*}[stack $net $column $y metal2 metal3 x]
-        lappend drops [list $net $column $y]
-        dict set right_columns $net $column
-        set column [expr {$column + $column_pitch}]
+        lappend shapes [rect metal2 $net [expr {$x - $half_pad}] [expr {$y - $half_wire}] $px2 [expr {$y + $half_wire}]]
+        lappend shapes {*}[stack $net $x $y metal2 metal3 x]
+        lappend drops [list $net $x $y]
     }
-    set last_column [expr {$column - $column_pitch}]
-    lassign [moved [find_pin $s B] $rsil_place] - - px1 py1 px2 py2
+
+    # A senses the head of R1 and leaves the rppd array's right side down a
+    # column of its own
+    lassign $core_box(rppd) - - rppd_x2 -
+    set a_column [expr {$rppd_x2 + $column_pitch}]
+    set last_column $a_column
+    lassign [moved [find_pin $r A/sense] $rppd_place] - - px1 py1 px2 py2
     set y [expr {($py1 + $py2) / 2.0}]
-    set b_column [dict get $right_columns B]
-    lappend shapes [rect metal2 B [expr {$e2_stack - $half_pad}] [expr {$y - $half_wire}] $px2 [expr {$y + $half_wire}]]
-    lappend shapes {*}[stack B $e2_stack $y metal2 metal4 x]
-    lappend shapes [rect metal4 B [expr {$e2_stack - $half_pad}] [expr {$y - $half_wire}] \
-        [expr {$b_column + $half_wire}] [expr {$y + $half_wire}]]
-    lappend shapes [rect metal4 B [expr {$b_column - $half_wire}] [expr {$y - $half_pad}] \
-        [expr {$b_column + $half_wire}] [expr {$y + $half_pad}]]
-    lappend shapes {*}[cuts via3 B [expr {$b_column - $half_wire}] [expr {$y - $half_pad}] \
-        [expr {$b_column + $half_wire}] [expr {$y + $half_pad}]]
+    lappend shapes [rect metal2 A $px1 [expr {$y - $half_wire}] [expr {$a_column + $half_pad}] [expr {$y + $half_wire}]]
+    lappend shapes {*}[stack A $a_column $y metal2 metal3 x]
+    lappend drops [list A $a_column $y]
+
+    # Rb's join to R2 on wide Metal2 between the two cells' pins through
+    # their rings, and B sensed at the head of R2, down a column between the
+    # npn array and the rsil row
+    lassign [moved [find_pin $r B/join] $rppd_place] - - px1 from px2 -
+    set upper_x [expr {($px1 + $px2) / 2.0}]
+    lassign [moved [find_pin $s B/join] $rsil_place] - - px1 - px2 to
+    set lower_x [expr {($px1 + $px2) / 2.0}]
+    set half_join [expr {$join_width / 2.0}]
+    if {$from - $to < 2 * $join_width} {
+        error "no room for Rb's join between the rppd array and the rsil row"
+    }
+    set middle [expr {($from + $to) / 2.0}]
+    lappend shapes [rect metal2 B [expr {$upper_x - $half_join}] [expr {$middle - $half_join}] \
+        [expr {$upper_x + $half_join}] $from]
+    lappend shapes [rect metal2 B [expr {min($upper_x, $lower_x) - $half_join}] [expr {$middle - $half_join}] \
+        [expr {max($upper_x, $lower_x) + $half_join}] [expr {$middle + $half_join}]]
+    lappend shapes [rect metal2 B [expr {$lower_x - $half_join}] $to \
+        [expr {$lower_x + $half_join}] [expr {$middle + $half_join}]]
+    lassign [moved [find_pin $s B/sense] $rsil_place] - - px1 py1 px2 py2
+    set y [expr {($py1 + $py2) / 2.0}]
+    lappend shapes [rect metal2 B [expr {$b_sense_x - $half_pad}] [expr {$y - $half_wire}] $px2 [expr {$y + $half_wire}]]
+    lappend shapes {*}[stack B $b_sense_x $y metal2 metal3 x]
+    lappend drops [list B $b_sense_x $y]
 
     # Tie ring about the core
     set xs {}
@@ -296,19 +331,37 @@ proc bukref::top::plan {parts} {
     lassign $inner rx1 ry1 rx2 ry2
     set band $bukref::units::ring_band
 
-    # VSS: the array's left strap and the rppd array's right pin to the
-    # ring, the rsil row to the array's right strap, and the ring down to
-    # the channel
-    if {![dict exists $q straps] || [llength [dict get $q straps]] != 2} {
+    # VSS: the rppd array's right pin to the ring, the rsil row to the
+    # array's right strap, and the ring down to the channel. The emitters
+    # return on a strap of their own, which meets the ring's VSS only at the
+    # block's pin, so that no other current flows in it.
+    foreach key {straps rails} {
+        if {![dict exists $q $key]} {
+            error "the npn array gives no $key"
+        }
+    }
+    if {[llength [dict get $q straps]] != 2} {
         error "the npn array needs its two VSS straps"
     }
     lassign [dict get $q straps] left_strap right_strap
     lassign $left_strap - - sx1 sy1 sx2 sy2
-    foreach share {0.25 0.75} {
-        set y [expr {$sy1 + $share * ($sy2 - $sy1)}]
-        lappend shapes [rect metal2 VSS [expr {$rx1 - $band}] [expr {$y - $half_pad}] $sx2 [expr {$y + $half_pad}]]
-        lappend shapes {*}[cuts via1 VSS [expr {$rx1 - $band}] [expr {$y - $half_pad}] $rx1 [expr {$y + $half_pad}]]
+    set return_x1 $sx1
+    set return_x2 [expr {$sx1 + $return_width}]
+    if {$return_x2 + $column_pitch > min($e1x1, $e2x1)} {
+        error "the core's return strap meets the npn array's E1 or E2 tracks"
     }
+    set rails [dict get $q rails]
+    if {[llength $rails] == 0} {
+        error "the npn array gives no rails"
+    }
+    set top_rail [tcl::mathfunc::max {*}[lmap rail $rails {lindex $rail 1}]]
+    lappend shapes [rect metal3 VSS_CORE $return_x1 [expr {$ry1 - $band}] $return_x2 $top_rail]
+    foreach rail $rails {
+        lassign $rail y1 y2
+        lappend shapes [rect via2 VSS_CORE [expr {$return_x1 + $array_inset}] [expr {$y1 + $array_inset}] \
+            [expr {$return_x2 - $array_inset}] [expr {$y2 - $array_inset}]]
+    }
+    lappend drops [list VSS_CORE [expr {($return_x1 + $return_x2) / 2.0}] [expr {$ry1 - $band}] $return_width]
     lassign [moved [find_pin $r VSS] $rppd_place] - - px1 py1 px2 py2
     set y [expr {($py1 + $py2) / 2.0}]
     lappend shapes [rect metal2 VSS $px1 [expr {$y - $half_wire}] [expr {$rx2 + $band}] [expr {$y + $half_wire}]]
@@ -323,7 +376,7 @@ proc bukref::top::plan {parts} {
         lappend shapes {*}[cuts via1 VSS $px1 $py1 $px2 $py2]
     }
     lappend shapes [rect metal2 VSS $sx1 [expr {$y - $half_wire}] $px2 [expr {$y + $half_wire}]]
-    set vss_x [expr {$rx1 + $column_pitch}]
+    set vss_x [expr {$rx1 + $half_pad + 0.1}]
     set vss_y [expr {$ry1 - $band / 2.0}]
     lappend shapes {*}[cuts via1 VSS [expr {$vss_x - $half_pad}] [expr {$ry1 - $band}] [expr {$vss_x + $half_pad}] $ry1]
     lappend shapes [rect metal2 VSS [expr {$vss_x - $half_pad}] [expr {$ry1 - $band}] [expr {$vss_x + $half_pad}] $ry1]
@@ -367,12 +420,16 @@ proc bukref::top::plan {parts} {
             [expr {$x2 + $core_dx}] [expr {$y2 + $core_dy}]]
     }
     set ring [list [expr {$rx1 + $core_dx}] [expr {$ry1 + $core_dy}] [expr {$rx2 + $core_dx}] [expr {$ry2 + $core_dy}]]
-    # Each join about the end of its bus, to 0.1 nm
+    # Each join about the end of its bus, to 0.1 nm, E2 mirrored about its
+    # bus
     dict for {net join} $joins {
         lassign $join x y list
+        set sign [expr {$net eq "E2" ? -1 : 1}]
         dict set joins $net [lmap shape $list {
             lassign $shape layer name x1 y1 x2 y2
-            list $layer {*}[lmap value [list [expr {$x1 - $x}] [expr {$y1 - $y}] [expr {$x2 - $x}] [expr {$y2 - $y}]] {
+            set low [expr {min($sign * ($y1 - $y), $sign * ($y2 - $y))}]
+            set high [expr {max($sign * ($y1 - $y), $sign * ($y2 - $y))}]
+            list $layer {*}[lmap value [list [expr {$x1 - $x}] $low [expr {$x2 - $x}] $high] {
                 format %.4f [expr {$value == 0 ? 0.0 : $value}]
             }]
         }]
@@ -383,26 +440,33 @@ proc bukref::top::plan {parts} {
     set ends {}
     foreach pin [dict get $parts opamp pins] {
         lassign $pin net layer x1 y1 x2 y2
-        set inputs {INN A INP B OUT VREF}
+        set inputs {INN A INP B}
         if {[dict exists $inputs $net]} {
             set net [dict get $inputs $net]
         }
         lappend ends [list $net $layer $x1 $x2 $y2]
     }
+    # The start-up's VREF is a gate, on the force track
     foreach pin [dict get $parts startup pins] {
         lassign [moved $pin $startup_place] net layer x1 y1 x2 y2
+        if {$net eq "VREF"} {
+            set net OUT
+        }
         lappend ends [list $net $layer $x1 $x2 $y1]
     }
     foreach drop $drops {
-        lassign $drop net x y
-        lappend ends [list $net metal3 [expr {$x + $core_dx - $half_wire}] [expr {$x + $core_dx + $half_wire}] \
+        lassign $drop net x y width
+        if {$width eq ""} {
+            set width $wire_width
+        }
+        lappend ends [list $net metal3 [expr {$x + $core_dx - $width / 2.0}] [expr {$x + $core_dx + $width / 2.0}] \
             [expr {$y + $core_dy}]]
     }
 
     # Verticals on Metal3 to the tracks, two Via3 cuts at each
     set left [expr {min($ox1, [lindex $ring 0] - $band) - $edge_gap}]
     set span {}
-    foreach port $ports {
+    foreach port [list {*}$ports VSS_CORE] {
         dict set span $port [list $left $left]
     }
     foreach end $ends {
@@ -416,7 +480,12 @@ proc bukref::top::plan {parts} {
         set centre [dict get $track_y $net]
         set half [dict get $track_half $net]
         lappend shapes [rect metal3 $net $x1 $y $x2 [expr {$centre + ($y > $centre ? -$half : $half)}]]
-        lappend shapes {*}[cuts via3 $net $x1 [expr {$centre - $half}] $x2 [expr {$centre + $half}]]
+        if {$x2 - $x1 > 2 * $wire_width} {
+            lappend shapes [rect via3 $net [expr {$x1 + $array_inset}] [expr {$centre - $half + $array_inset}] \
+                [expr {$x2 - $array_inset}] [expr {$centre + $half - $array_inset}]]
+        } else {
+            lappend shapes {*}[cuts via3 $net $x1 [expr {$centre - $half}] $x2 [expr {$centre + $half}]]
+        }
         if {[dict exists $span $net]} {
             lassign [dict get $span $net] low high
             dict set span $net [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
@@ -433,12 +502,17 @@ proc bukref::top::plan {parts} {
         lappend shapes [rect metal4 $net $low [expr {$centre - $half}] $high [expr {$centre + $half}]]
     }
 
-    # Ports at the left edge of their tracks
+    # Ports at the left edge of their tracks. The VSS pin joins the core's
+    # return track to the VSS track.
     set pins {}
     foreach port $ports {
-        set centre [dict get $track_y $port]
-        set half [dict get $track_half $port]
-        lappend pins [list $port metal4 $left [expr {$centre - $half}] [expr {$left + $pin_length}] [expr {$centre + $half}]]
+        set low [expr {[dict get $track_y $port] - [dict get $track_half $port]}]
+        set high [expr {[dict get $track_y $port] + [dict get $track_half $port]}]
+        if {$port eq "VSS"} {
+            set high [expr {[dict get $track_y VSS_CORE] + [dict get $track_half VSS_CORE]}]
+            lappend shapes [rect metal4 VSS $left $low [expr {$left + $pin_length}] $high]
+        }
+        lappend pins [list $port metal4 $left $low [expr {$left + $pin_length}] $high]
     }
 
     # Box of everything drawn
@@ -466,6 +540,7 @@ proc bukref::top::plan {parts} {
 proc bukref::top::check_plan {plan} {
     variable core_nets
     variable levels
+    variable aliases
 
     set joins [dict get $plan joins]
     foreach net {E1 E2} {
@@ -513,7 +588,7 @@ proc bukref::top::check_plan {plan} {
         lassign [lindex $shapes $i] layer net x1 y1 x2 y2
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $shapes $j] other_layer other_net a1 b1 a2 b2
-            if {$layer ne $other_layer || $net eq $other_net} {
+            if {$layer ne $other_layer || [string map $aliases $net] eq [string map $aliases $other_net]} {
                 continue
             }
             if {$a1 < $x2 + $space && $x1 < $a2 + $space && $b1 < $y2 + $space && $y1 < $b2 + $space} {
