@@ -93,7 +93,7 @@ LEF_CELL = bukref_bandgap
 
 views: build/lef/$(LEF_CELL).lef
 
-build/lef/$(LEF_CELL).lef: build/gds/$(LEF_CELL).gds build/netlist/bukref_bandgap.spice $(TOOL)
+build/lef/$(LEF_CELL).lef: build/gds/$(LEF_CELL).gds build/netlist/bukref_bandgap.spice layout/npn_paths.py $(TOOL)
 	$(BUKREF) views --spec $(SPEC)
 
 # ------------------------------------------------------------------------------
