@@ -344,4 +344,78 @@ test rows-short {an entry of two fields is refused} -body {
     bukref::resistors::rows [dict replace $sizing R1 {rppd 1}] 1.0
 } -returnCodes error -match glob -result {resistor R1 is drawn * um wide, but the leaf strips are 1.0 um}
 
+# ------------------------------------------------------------------------------
+# Tracks and taps of the two arrays
+# ------------------------------------------------------------------------------
+
+set rppd_nets [bukref::resistors::strip_nets $rppd_row $bukref::netlist::rppd_ends]
+set rsil_row  [lindex [bukref::resistors::rows $sizing 1.0] 1]
+set rsil_nets [bukref::resistors::strip_nets $rsil_row {R2 {B E2}}]
+set options   [bukref::resistors::array_options [list $rppd_row $rppd_nets] [list $rsil_row $rsil_nets]]
+
+proc plan_of {cell row nets} {
+    bukref::strips::track_plan $row $nets [dict get $bukref::resistors::ports $cell] "" \
+        [dict get $::options $cell]
+}
+
+test taps-1 {the rppd array's taps: side taps on the rows after the nets' own, edge taps outside them} -body {
+    set plan [plan_of bukref_rppd_array $rppd_row $rppd_nets]
+    list [lmap tap [dict get $plan taps] {lrange $tap 2 5}] [dict get $plan counts]
+} -result {{{top 4 right A/sense} {bottom 4 left VREF/sense} {top 5 edge B/join} {bottom 5 edge E1/join}} {top 6 bottom 6}}
+
+test taps-2 {the taps sit on R1, Rs and the last strip of Rb, and A, B and E1 leave the ring only by them} -body {
+    set plan [plan_of bukref_rppd_array $rppd_row $rppd_nets]
+    set strips [lmap tap [dict get $plan taps] {list [lindex $tap 0] [lindex $rppd_row [lindex $tap 1] 0]}]
+    set sides {}
+    foreach end {top bottom} {
+        dict for {net track} [dict get $plan tracks $end] {
+            if {$net in {A B E1}} {
+                lappend sides $net [lindex $track 3]
+            }
+        }
+    }
+    list $strips $sides
+} -result {{{A R1} {VREF Rs} {B Rb} {E1 R1}} {A {} B {} E1 {}}}
+
+# R1 is 39.343 um and the longest strip, Rs, 49.117 um, so R1's strap runs
+# (49.117 - 39.343) / 2 + 1 + 0.75 = 6.637 um to the first row. R2 of
+# 23.484 um needs its first row 6.637 um past its end too.
+test taps-3 {the rsil row's rows give R2's strap and E2's stub the lengths of R1's and E1's} -body {
+    set rppd [plan_of bukref_rppd_array $rppd_row $rppd_nets]
+    set rsil [plan_of bukref_rsil_row $rsil_row $rsil_nets]
+    set e1 [lsearch -inline -index 0 [dict get $rppd taps] E1]
+    set e2 [lsearch -inline -index 0 [dict get $rsil taps] E2]
+    list [format %.3f [expr {[dict get $rppd first_track] - 39.343 / 2.0}]] \
+        [format %.3f [expr {[dict get $rsil first_track] - 23.484 / 2.0}]] \
+        [lindex $e1 3] [lindex $e2 3] [dict get $rppd counts bottom] [dict get $rsil counts bottom]
+} -result {6.637 6.637 5 5 6 6}
+
+test taps-4 {the rsil row's taps: B sensed at the left, Rb's join and E2 through the ring} -body {
+    set plan [plan_of bukref_rsil_row $rsil_row $rsil_nets]
+    lmap tap [dict get $plan taps] {lrange $tap 2 5}
+} -result {{top 1 left B/sense} {top 2 edge B/join} {bottom 5 edge E2/join}}
+
+test taps-5 {an unknown option, a tap off its resistor, an unknown exit and an internal net that is no port are refused} -body {
+    set ports {VREF T A B E1 VSS}
+    lmap options [list {side left} {taps {{B Ra edge B/join}}} {taps {{B Rb up B/join}}} {internal {X}}] {
+        list [catch {bukref::strips::track_plan $rppd_row $rppd_nets $ports "" $options} message] $message
+    }
+} -result {{1 {no row option 'side'}} {1 {no strip of Ra ends on B}} {1 {tap B/join leaves at the left, the right or the edge, not 'up'}} {1 {internal net X is no port}}}
+
+# The first row may lie at the strap's reach past the longest strip, 49.117 /
+# 2 + 1 = 25.5585 um, and no nearer.
+test taps-6 {a first row at the strap's reach passes, 1 nm nearer fails} -body {
+    set ports {VREF T A B E1 VSS}
+    list [dict get [bukref::strips::track_plan $rppd_row $rppd_nets $ports "" {first_track 25.5585}] first_track] \
+        [catch {bukref::strips::track_plan $rppd_row $rppd_nets $ports "" {first_track 25.5575}} message] $message
+} -result {25.5585 1 {the first row at '25.5575' um meets the strips}}
+
+test taps-7 {the rsil row's options are refused without an E1 tap through the ring} -body {
+    set saved $bukref::resistors::taps
+    dict set bukref::resistors::taps bukref_rppd_array taps {{A R1 right A/sense} {E1 R1 left E1/join}}
+    set status [catch {bukref::resistors::array_options [list $rppd_row $rppd_nets] [list $rsil_row $rsil_nets]} message]
+    set bukref::resistors::taps $saved
+    list $status $message
+} -result {1 {the rppd array has no E1 tap through the ring}}
+
 cleanupTests

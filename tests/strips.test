@@ -99,4 +99,29 @@ test row-2 {a GDS without rppd gets no EXTBlock, and a missing GDS fails} -body 
     list $output $missing
 } -match glob -result {{extblock: added in 0 cells of *rsil_only.gds} 1}
 
+# The same row with B sensed at the left and A leaving through the top of
+# the ring. Both share the first top row, the side tap takes the second and
+# the edge tap the third, so the top of the ring is 4.75 + 2 + 0.25 + 1 um
+# inside and 8.8 um outside, and A's stub stands 1 um right of R1's first
+# strip at 2 um.
+
+test row-3 {a tap at a side and a tap through the ring, each a pin of its port} -body {
+    set nets [bukref::resistors::strip_nets $row {R1 {A B}}]
+    set lines [magic_run taps [join [list \
+        [list set drawn [list bukref::strips::row_array tap_row $row $nets {A B VSS} "" \
+            {taps {{A R1 edge A/join} {B R1 left B/sense}}}]] \
+        {set drawn [eval $drawn]} \
+        {puts "RESULT [dict get $drawn box]"} \
+        {foreach pin [dict get $drawn pins] {puts "RESULT $pin"}}] \n]]
+    lmap line $lines {
+        lmap word $line {
+            if {[string is double -strict $word]} {
+                format %.2f $word
+            } else {
+                set word
+            }
+        }
+    }
+} -result {{-2.80 -6.80 8.80 8.80} {A metal2 -2.80 4.50 -1.80 5.00} {A/join metal2 2.75 7.80 3.25 8.80} {B metal2 7.80 4.50 8.80 5.00} {B/sense metal2 -2.80 5.50 -1.80 6.00} {VSS metal1 -2.80 -0.50 -2.00 0.50}}
+
 cleanupTests

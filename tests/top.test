@@ -111,7 +111,7 @@ test top-7 {an E1 bus on Metal3, a pin missing and a net without a track are ref
     list [plan_with {qarray pins} [lreplace $buses 0 0 [lreplace [lindex $buses 0] 1 1 metal3]]] \
         [plan_with {rsil pins} [lrange [dict get $top_parts rsil pins] 1 end]] \
         [plan_with {startup pins} [list {*}[dict get $top_parts startup pins] {NX metal3 20.0 28.0 20.5 29.0}]]
-} -result {{1 {the npn array's E1 and E2 must be Metal4 buses}} {1 {bukref_rsil_row has no pin B}} {1 {no channel track for net NX}}}
+} -result {{1 {the npn array's E1 and E2 must be Metal4 buses}} {1 {bukref_rsil_row has no pin B/sense}} {1 {no channel track for net NX}}}
 
 test top-8 {a stack between a metal and a via, or an unknown layer, is refused} -body {
     list [catch {bukref::top::stack A 0 0 metal2 via2 x} message] $message \
@@ -160,5 +160,100 @@ test top-11 {two nets of one layer 0.3 um apart pass, 0.29 um apart fail, in bot
         [lindex [check_case [list E1 $join E2 $join] [list $near $a]] 0] \
         [check_case [list E1 $join E2 $join] [list $a $same]]
 } -result {{0 {}} {1 {A and B on metal3 come within 0.30 um near (0.79, 0.00)}} 1 {0 {}}}
+
+# ------------------------------------------------------------------------------
+# Sense lines, joins and the core's return
+# ------------------------------------------------------------------------------
+
+# Metal3 risers of a net that reach a channel track: shapes that overlap the
+# track's centre line
+proc risers {plan net track} {
+    set centre [dict get [dict get $plan tracks] $track]
+    set found 0
+    foreach shape [shapes_of $plan $net metal3] {
+        lassign $shape x1 y1 x2 y2
+        if {$y1 <= $centre && $centre <= $y2} {
+            incr found
+        }
+    }
+    return $found
+}
+
+test top-12 {the VREF pin senses the head of Rs on a track of its own, and the op-amp forces it on another} -body {
+    set plan [bukref::top::plan $top_parts]
+    set tracks [dict get $plan tracks]
+    set pin [lsearch -inline -index 0 [dict get $plan pins] VREF]
+    lassign $pin - - - y1 - y2
+    list [risers $plan VREF VREF] [risers $plan OUT OUT] \
+        [expr {$y1 < [dict get $tracks VREF] && [dict get $tracks VREF] < $y2}] \
+        [expr {$y1 < [dict get $tracks OUT] && [dict get $tracks OUT] < $y2}]
+} -result {1 3 1 0}
+
+test top-13 {B reaches the channel only from the head of R2, and Rb's join runs between the two cells} -body {
+    set plan [bukref::top::plan $top_parts]
+    set wide {}
+    foreach shape [shapes_of $plan B metal2] {
+        lassign $shape x1 y1 x2 y2
+        if {min($x2 - $x1, $y2 - $y1) > 1.9} {
+            lappend wide $shape
+        }
+    }
+    set places [dict get $plan places]
+    lassign [bukref::top::moved {B/join metal2 30.75 32.0 31.25 33.0} [dict get $places bukref_rppd_array]] - - - from
+    lassign [bukref::top::moved {B/join metal2 2.75 21.0 3.25 22.0} [dict get $places bukref_rsil_row]] - - - - - to
+    set lows [lmap shape $wide {lindex $shape 1}]
+    set highs [lmap shape $wide {lindex $shape 3}]
+    list [risers $plan B B] [llength $wide] \
+        [format %.2f [expr {[tcl::mathfunc::max {*}$highs] - $from}]] \
+        [format %.2f [expr {[tcl::mathfunc::min {*}$lows] - $to}]]
+} -result {3 3 0.00 0.00}
+
+test top-14 {the E joins are mirror images: E1's pin below its bus, E2's above its own} -body {
+    set plan [bukref::top::plan $top_parts]
+    set places [dict get $plan places]
+    lassign [bukref::top::moved {E1/join metal2 22.75 -33.0 23.25 -32.0} [dict get $places bukref_rppd_array]] - - x1 y1 x2 y2
+    set e1 [list [expr {($x1 + $x2) / 2.0}] $y2]
+    lassign [bukref::top::moved {E2/join metal2 2.75 -25.0 3.25 -24.0} [dict get $places bukref_rsil_row]] - - x1 y1 x2 y2
+    set e2 [list [expr {($x1 + $x2) / 2.0}] $y1]
+    lassign [dict get $places bukref_qarray] dx dy
+    # Bus ends of top_parts: E1 at (182, 141), E2 at (177, -5). The reach is
+    # 41 um, which puts the rppd array's left edge at 197 um, a column pitch
+    # past the VREF force column at 195 um, with its E1 pin 26 um in from
+    # that edge. The gap is the bus's half width and the stub gap.
+    list [format %.2f [expr {[lindex $e1 0] - 182.0 - $dx}]] [format %.2f [expr {[lindex $e2 0] - 177.0 - $dx}]] \
+        [format %.2f [expr {141.0 + $dy - [lindex $e1 1]}]] [format %.2f [expr {[lindex $e2 1] - (-5.0 + $dy)}]]
+} -result {41.00 41.00 2.00 2.00}
+
+test top-15 {the core's return: a strap over the array's left dummy column with a via array on every rail, and its own track to the pin} -body {
+    set plan [bukref::top::plan $top_parts]
+    set tracks [dict get $plan tracks]
+    lassign [dict get $plan places bukref_qarray] dx dy
+    set strap [list [expr {-3.0 + $dx}] [expr {-3.0 + $dy}] [expr {-2.0 + $dx}] [expr {139.0 + $dy}]]
+    set on_rails 0
+    foreach shape [shapes_of $plan VSS_CORE via2] {
+        lassign $shape x1 y1 x2 y2
+        foreach rail {{-0.8 0.8} {70.3 71.9} {134.3 135.9}} {
+            lassign $rail low high
+            if {$y1 >= $low + $dy && $y2 <= $high + $dy && [overlaps $shape $strap]} {
+                incr on_rails
+            }
+        }
+    }
+    set arrays [llength [shapes_of $plan VSS_CORE via3]]
+    set ring_ties 0
+    foreach shape [shapes_of $plan VSS metal2] {
+        incr ring_ties [overlaps $shape $strap]
+    }
+    set pin [lsearch -inline -index 0 [dict get $plan pins] VSS]
+    lassign $pin - - - y1 - y2
+    list $on_rails $arrays $ring_ties [risers $plan VSS_CORE VSS_CORE] \
+        [expr {$y1 < [dict get $tracks VSS] && [dict get $tracks VSS_CORE] < $y2}]
+} -result {3 1 0 1 1}
+
+test top-16 {a return strap that meets the E1 tracks, and an array without rails, are refused} -body {
+    set buses [dict get $top_parts qarray pins]
+    list [plan_with {qarray pins} [lreplace $buses 0 0 {E1 metal4 4.0 140.0 182.0 142.0}]] \
+        [plan_with {qarray} [dict remove [dict get $top_parts qarray] rails]]
+} -result {{1 {the core's return strap meets the npn array's E1 or E2 tracks}} {1 {the npn array gives no rails}}}
 
 cleanupTests

@@ -14,21 +14,26 @@ set top_parts [dict create \
         straps {
             {VSS metal2  -3.0 -3.0  -2.0 139.0}
             {VSS metal2 190.0 -3.0 191.0 139.0}
+        } \
+        rails {
+            {-0.8 0.8} {70.3 71.9} {134.3 135.9}
         }] \
-    rppd [dict create cell bukref_rppd_array box {-3.0 -31.0 49.0 31.0} \
+    rppd [dict create cell bukref_rppd_array box {-3.0 -33.0 49.0 33.0} \
         pins {
-            {VREF metal2 -3.0 -28.5 -2.0 -28.0}
-            {T    metal2 -3.0 -27.5 -2.0 -27.0}
-            {E1   metal2 -3.0 -26.5 -2.0 -26.0}
-            {A    metal2 48.0  26.0 49.0  26.5}
-            {VSS  metal2 48.0  27.0 49.0  27.5}
-            {B    metal2 48.0  29.0 49.0  29.5}
+            {VREF       metal2 -3.0  -27.5 -2.0  -27.0}
+            {VREF/sense metal2 -3.0  -30.5 -2.0  -30.0}
+            {T          metal2 -3.0  -26.5 -2.0  -26.0}
+            {A/sense    metal2 48.0   30.0 49.0   30.5}
+            {B/join     metal2 30.75  32.0 31.25  33.0}
+            {E1/join    metal2 22.75 -33.0 23.25 -32.0}
+            {VSS        metal2 48.0   26.0 49.0   26.5}
         }] \
-    rsil [dict create cell bukref_rsil_row box {-3.0 -15.5 7.0 15.5} \
+    rsil [dict create cell bukref_rsil_row box {-3.0 -25.0 7.0 22.0} \
         pins {
-            {B   metal2 -3.0  13.25 -2.0  13.75}
-            {E2  metal2 -3.0 -13.75 -2.0 -13.25}
-            {VSS metal1 -3.0  -0.5  -2.2   0.5}
+            {B/sense metal2 -3.0  19.0 -2.0  19.5}
+            {B/join  metal2  2.75 21.0  3.25 22.0}
+            {E2/join metal2  2.75 -25.0 3.25 -24.0}
+            {VSS     metal1 -3.0  -0.5 -2.2   0.5}
         }] \
     opamp [dict create cell bukref_opamp box {-1.0 -1.0 332.0 317.0} \
         pins {
