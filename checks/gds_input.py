@@ -34,8 +34,8 @@ def read_layers(tool, path):
     return layers
 
 
-# The only top cell of a GDS, flattened
-def flat_top(tool, gds_path):
+# The only top cell of a GDS
+def read_top(tool, gds_path):
     if not os.path.isfile(gds_path):
         fail(tool, f"{gds_path}: no such GDS")
     layout = db.Layout()
@@ -46,6 +46,11 @@ def flat_top(tool, gds_path):
     tops = layout.top_cells()
     if len(tops) != 1:
         fail(tool, f"{gds_path}: {len(tops)} top cells, expected one")
-    top = tops[0]
+    return layout, tops[0]
+
+
+# The only top cell of a GDS, flattened
+def flat_top(tool, gds_path):
+    layout, top = read_top(tool, gds_path)
     top.flatten(True)
     return layout, top
