@@ -145,11 +145,69 @@ runs out through the ring to the nearer side of the cell, where its pin is drawn
 are strapped in Metal1 to the ring, and the VSS track joins the ring through two Via1 cuts. A ring
 of p+ substrate ties 0.8 um wide, 1 um clear of the strips and tracks, closes the array.
 
+A port can also leave by a tap, a Metal2 track of its own from the strap of one strip, which joins
+that strap through two Via1 cuts of its own and carries its own pin of the port. A side tap runs to
+the left or right side on the row after the end's other tracks. An edge tap runs on the row after
+those, to a stub 1 um right of its strip, and the stub leaves straight through the ring, where its
+pin ends on the cell's edge. The port's own track of an internal net stays inside the ring. The
+taps of the two arrays are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Strip
+     - Leaves
+     - Use
+   * - bukref_rppd_array
+     - A/sense
+     - R1, the A head
+     - right side
+     - the op-amp's inverting input, with no current on it
+   * - bukref_rppd_array
+     - VREF/sense
+     - Rs, the VREF head
+     - left side
+     - the block's VREF pin, with no current on it
+   * - bukref_rppd_array
+     - B/join
+     - Rb, the B head
+     - through the ring
+     - Rb's join to R2
+   * - bukref_rppd_array
+     - E1/join
+     - R1, the E1 head
+     - through the ring
+     - the join from the npn array's E1 bus
+   * - bukref_rsil_row
+     - B/sense
+     - R2, the B head
+     - left side
+     - the op-amp's non-inverting input and the start-up, with no current on it
+   * - bukref_rsil_row
+     - B/join
+     - R2, the B head
+     - through the ring
+     - Rb's join from the rppd array
+   * - bukref_rsil_row
+     - E2/join
+     - R2, the E2 head
+     - through the ring
+     - the join from the npn array's E2 bus
+
+A, B and E1 are internal in the rppd array, and B and E2 in the rsil row, so each reaches the rest
+of the block only by its taps. The VREF track of the rppd array leaves at the left side as the
+op-amp's force line.
+
 5 rsil row
 ==========
 
-R2 is one rsil strip of 23.484 um between a dummy at each end, drawn like the rppd array, with B
-and E2 on Metal2 tracks to the left side and the VSS pin on the ring.
+R2 is one rsil strip of 23.484 um between a dummy at each end, drawn like the rppd array. Its
+first row lies 6.637 um past the end of R2, as the first row of the rppd array lies past the end of
+R1, and its E2 end holds as many rows as the E1 end of the rppd array, so that R2's strap and the
+E2 tap's stub have exactly the length of R1's strap and the E1 tap's stub
+(``bukref::resistors::array_options``). Its VSS pin lies on the ring.
 
 6 Wiring resistance
 ===================

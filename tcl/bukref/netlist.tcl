@@ -470,16 +470,17 @@ proc bukref::netlist::guess {nets prefix} {
 # guess diverged in 3 of 107 trial runs (tt at 27 C among them) and then hung
 # in gmin stepping after the HBT model's self-heating turned NaN. Gmin
 # stepping from the start converged in all 107. extra: more options and
-# the comment lines that give their reason.
-proc bukref::netlist::ac_options {nets prefix {extra {}} {reason {}}} {
-    set options "reltol=1e-4 rshunt=1e12 noopiter srcsteps=20"
+# the comment lines that give their reason; shunt: the resistance from
+# every node to ground, ohm.
+proc bukref::netlist::ac_options {nets prefix {extra {}} {reason {}} {shunt 1e12}} {
+    set options "reltol=1e-4 rshunt=$shunt noopiter srcsteps=20"
     if {$extra ne ""} {
         append options " $extra"
     }
     return [list "* The operating point starts with gmin stepping, because a direct Newton" \
         "* step from the first guess can diverge into the HBT model's self-heating" \
-        "* and hang there. A shunt of 1 Tohm on every node and the sizing model's" \
-        "* voltages of the core's nets help it converge." {*}$reason \
+        "* and hang there. A shunt on every node and the sizing model's voltages" \
+        "* of the core's nets help it converge." {*}$reason \
         ".option $options" [guess $nets $prefix] ""]
 }
 
@@ -590,7 +591,10 @@ proc bukref::netlist::stab_bench {cells command nets} {
         "* With the cells extracted, gmin stepping to the default gmin failed at" \
         "* fast, -40 and 27 C (4 of 18 runs), and the transient fallback hung." \
         "* A gmin of 1e-10 S converged in all 18. It passes at most 0.1 nA across" \
-        "* a junction at 1 V."]]
+        "* a junction at 1 V. With the resistor cells' sense taps, the matrix at" \
+        "* fast and 125 C was singular at the internal nodes of a dummy npn at" \
+        "* zero bias, and a shunt of 10 Gohm on every node converged in all 18," \
+        "* at most 0.36 nA from a node at 3.6 V."] 1e10]
     lappend lines {*}[tian_control]
     return "[join $lines \n]\n"
 }
