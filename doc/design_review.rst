@@ -10,7 +10,9 @@ The plan of the first release was examined against its requirements before any d
 "Design review of the first-release plan" records. Each of its eleven findings changed the plan, and
 each is tied here to the test or sign-off run that catches it. The two findings of the review of
 the changed plan are tied in section 3, the five of the review of the third change in
-section 4, and the seven of the review of the top cell in section 5. Section numbers in the tables refer to "bukref architecture".
+section 4, the seven of the review of the top cell in section 5, the six of the review of the core
+wiring change in section 6, and the six of the layout reading of the core in section 7. Section
+numbers in the tables refer to "bukref architecture".
 
 The project has built the repository, CI around the ``signoff`` command, the kit runs and fits,
 the theory code with its reproduction tests, the sizing, the npn array (leaf cells, the tiler in
@@ -414,3 +416,131 @@ regulation by at most 1 uV, PSRR at 1 kHz by at most 0.02 dB and the supply curr
 that line regulation, PSRR, start-up and npn_junction are not at risk from the VSS return; and that
 the top cell labels only VDD, VREF and VSS, its own vias all have two cuts, its E1 and E2 joins are
 identical stacks and no wire of A, B, T, E1 or E2 lies under its VDD track.
+
+6 Review of the core wiring change
+==================================
+
+The review of the core wiring change in "Design review of the first-release plan" gave the six
+findings below. The figures of the extracted block come from ``signoff run signoff/bandgap.toml``
+on the tree of issue 24, whose netlist holds the stand-ins of Layout of the arrays, section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and its state
+   * - 26
+     - The emitter 1:4 fault's copy might fail by a crash rather than by its figure.
+     - none
+     - None.
+     - Fault emitter_1to4_vref in every sign-off pass. It is caught by spec:vref_27c with 1.017 to
+       1.028 V on the tree of issue 24.
+   * - 27
+     - The sizing cannot read the heads and the E1 - E2 difference from the GDS, because no step
+       reads a file that a later one writes.
+     - high
+     - The sizing computes them from the tiler's geometry rules, and the views step compares them
+       with the estimate from the GDS (section 3.5).
+     - Open, with issue 17. The estimate exists (``layout/npn_paths.py``); the sizing's own figures
+       and the comparison do not.
+   * - 28
+     - With the sense at the heads, the B join (65.5 ohm) and the A join (21.5 ohm) lie in the top
+       resistors' branches, and their difference unbalances the branch currents.
+     - medium
+     - The Ra and Rb joins are drawn alike (section 3.5).
+     - Fixed. The B join leaves both cells by B/join taps and runs on Metal2 2 um wide, with the
+       same two heads and two pairs of Via1 cuts as the A join. By a nodal solve of the extracted
+       netlist outside CI, the joins are 21.48 (A) and 24.10 ohm (B). Test top-13.
+   * - 29
+     - The estimate of the npn paths could read 0 ohm for a bad input, so the stand-in would do
+       nothing unseen.
+     - medium
+     - The estimator fails on each bad input and above 5 ohm of return, with tests in both orders
+       and hand calculations (section 3.5).
+     - Fixed. ``tests/npn_paths.test`` (31 cases) holds a hand case of each kind of figure within
+       3 %, unequal E1 and E2 in both orders, the return at 4.95 and 5.05 ohm, and each refusal.
+   * - 30
+     - The stab and release benches hold the five cells without the top cell's wiring.
+     - low
+     - Stated in section 3.5, with an own row until they hold it.
+     - Open. Row bukref:assembled_benches in signoff/pending.
+   * - 31
+     - Redrawing the sense points alone leaves 14.15 ppm/C at tt once the wiring carries the kit's
+       TC, and 3 of 80 new-seed samples over 40 ppm/C.
+     - high
+     - The VREF pin senses the head of Rs, and the sizing models every resistor of the core with
+       its branch's wiring and the kit's TC (sections 3.3 and 3.5).
+     - Partly fixed. With the VREF sense line and the stand-ins, tc_box_typ is 7.83 ppm/C at tt
+       and tc_box 28.32 ppm/C at slow. The sizing's model of the wiring comes with issue 17. The
+       draw is in section 7, finding 37.
+
+7 Layout reading of the core
+============================
+
+Issue 24 read the top cell of issue 16 (b9b668c) from its GDS and its extraction and gave the six
+findings below. Each figure names its run. "Before" is the block of b9b668c and "after" the block
+of issue 24, both in sign-off's extraction with the supplies joined. The stand-ins of Layout of the
+arrays, section 6, are counted only where a figure says "with the stand-ins".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 32
+     - The op-amp sensed B at Rb's end, so 35.3 ohm of wiring lay in series with the 170 ohm of R2,
+       and the typical box TC went from 3.63 ppm/C on the schematic to 10.19 ppm/C extracted.
+     - high
+     - A, B and the VREF pin sense the heads of R1, R2 and Rs by taps of their own.
+     - Fixed. By a nodal solve outside CI, 6.02 ohm of B's sense lies in series with R2, the head's
+       contacts and strap (A 5.88, VREF 5.34 ohm). Tests taps-1, taps-4, row-3, top-12 and top-13.
+       With the stand-ins, tc_box_typ is 7.83 ppm/C and prediction 1.23 mV at tt.
+   * - 33
+     - E1 and E2 carry no resistance in sign-off's extraction, and the estimate of b9b668c gave
+       20.97 ohm on E1 and 17.97 ohm on E2.
+     - medium
+     - Both E joins leave their cells by taps through the rings, R2's strap and stub have the
+       length of R1's, and the top cell's two joins are mirror images.
+     - Fixed in the cells and the top cell. ``layout/npn_paths.py`` gives 18.94 ohm on E1 and
+       20.11 ohm on E2, the 1.17 ohm between them inside the npn array. Tests taps-3, top-1 and
+       top-14.
+   * - 34
+     - The core's return was about 27 ohm (27.17 by the estimator), shared with Rp's return and
+       the op-amp's, and in no simulated netlist.
+     - high
+     - A Metal3 strap of the core's own over the npn array's left dummy column, via arrays on every
+       rail, its own channel track joined to VSS only at the pin.
+     - Fixed. The estimator gives 1.863 ohm and fails above 5 ohm; the views step inserts it
+       between the core units' emitters and VSS. Test top-15.
+   * - 35
+     - Sign-off writes every wiring resistor without the kit's TC of 3.53e-3. With it on the
+       extraction of b9b668c, tc_box_typ was 20.11 ppm/C, over its 15 ppm/C (tc bench at tt, slow
+       and fast by ``signoff sim``, outside CI).
+     - high
+     - ``bin/bukref views`` gives every wiring resistor ``tc1=3.53e-3``.
+     - Fixed as a stand-in, row bukref:wiring_tc. Tests pex-7 to pex-17. tc_box_typ is 7.83 ppm/C
+       with the TC and 4.05 ppm/C without it (tc bench at tt by ``signoff sim`` on the same netlist
+       without the TC, outside CI).
+   * - 36
+     - R1, R2 and the bias strip keep the kit model's contacts at both heads while the contacts at
+       their far end are extracted too.
+     - medium
+     - ``postsim=1`` on the three, and the npn end's contacts from the estimate (5.000 ohm, three
+       contacts; the kit's own figure is 4.5 ohm).
+     - Fixed as a stand-in, row bukref:resistor_heads. Tests in ``tests/pex.test``.
+   * - 37
+     - ``signoff sim signoff/bandgap.toml tc --corner tt --samples 80 --seed 2`` on the extracted
+       block of b9b668c gave 2 of 80 samples over 40 ppm/C: 20067 at 50.29 and 20003 at
+       45.40 ppm/C.
+     - high
+     - None here. Issue 18 widens the margin.
+     - Open, row bukref:tc_box_mc_draw. DRAW_AFTER_REVIEW
+

@@ -32,13 +32,13 @@ The cells built so far are listed below, with the area of each from the sign-off
      - E1, E2 (Metal4), VSS (Metal2)
    * - bukref_rppd_array
      - netlist/bukref_bandgap.spice
-     - 51.60 x 62.72
-     - 3,243.2
+     - 51.60 x 66.72
+     - 3,449.9
      - VREF, T, A, B, E1, VSS (Metal2)
    * - bukref_rsil_row
      - netlist/bukref_bandgap.spice
-     - 9.60 x 31.08
-     - 300.81
+     - 9.60 x 47.86
+     - 462.91
      - B, E2 (Metal2), VSS (Metal1)
    * - bukref_opamp
      - netlist/bukref_bandgap.spice
@@ -52,7 +52,8 @@ The cells built so far are listed below, with the area of each from the sign-off
      - VDD, VSS, VREF, B, PB (Metal3)
 
 Every port is a pin shape of the port's metal (layer/2 in the GDS) with its text label, so the LEF
-step can take the pins from the cell.
+step can take the pins from the cell. A port of a resistor cell may have more than one pin, one for
+each tap (section 4).
 
 2 npn array
 ===========
@@ -212,11 +213,39 @@ E2 tap's stub have exactly the length of R1's strap and the E1 tap's stub
 6 Wiring resistance
 ===================
 
-The rsil row is extracted with wiring resistance (``parasitics = "rc"``). Its extraction puts
-10.47 ohm between each pin of R2 and its strip, 21 ohm in series with the 170 ohm of R2 (12 %). By the resistances of Magic's extraction style, about 5 ohm at each end is
-the three poly contacts of the head, which the kit's rsil model already holds in its contact term,
-and about 4.5 ohm is the pair of Via1 cuts. The top cell's extraction carries this into r0, and
-the sizing does not yet hold wiring in series with R2.
+The rsil row is extracted with wiring resistance (``parasitics = "rc"``). In the top cell the
+op-amp senses A, B and the block's VREF pin at the heads of R1, R2 and Rs by taps that carry no
+current, so what the sense shares with the body of each resistor is the head's three poly contacts
+and the piece of its strap below the taps. The transfer resistance from each sense to the branch
+current, solved once from the top cell's lumped netlist of ``bin/bukref views`` on this tree and on
+the tree of issue 16 (outside CI, by a nodal solve of its wiring resistors), is given below with the
+joins of Ra to R1 and of Rb to R2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Issue 16 (ohm)
+     - This tree (ohm)
+   * - B sense in series with R2
+     - 35.30
+     - 6.02
+   * - A sense in series with R1
+     - 11.43
+     - 5.88
+   * - VREF pin in series with Rs
+     - 65.50
+     - 5.34
+   * - Ra to R1 (A join)
+     - 21.48
+     - 21.48
+   * - Rb to R2 (B join)
+     - 65.45
+     - 24.10
+
+The A join runs inside the rppd array, and the B join leaves the two cells by their B/join taps
+and runs between them on Metal2 2 um wide. Both hold two heads' contacts and two pairs of Via1
+cuts, so the 2.6 ohm between them is Metal2 and strap, where the first top cell had 44 ohm.
 
 The top cell is extracted with the resistance and capacitance of all its wiring, and every row is
 judged on that extraction, with one change. Of its 10,854 wiring resistors, 10,143 lie in the VDD
@@ -231,6 +260,66 @@ netlist in ``signoff/bandgap.toml``. At tt the joined supplies moved VREF at 27 
 faster again, but its operating point failed in 15 of the 141 tc, line and psrr runs of one
 sign-off pass (4 tc, 7 line and 4 psrr runs), so the
 default solver is kept.
+
+Sign-off's extraction falls short of silicon in three ways that matter to this core, and
+``bin/bukref views`` adds the smallest stand-in for each to the netlist that sign-off simulates,
+after the supplies are joined.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What sign-off's extraction writes
+     - Stand-in
+   * - Every wiring resistor as a plain resistor (``Rw0 VREF VREF__label1xt38 75.9202``), where the
+       kit models wiring as ``Rparasitic`` with a TC1 of 3.53e-3 and a process factor of 1.0 at
+       every RES corner. Sign-off's pex check refuses ``Rparasitic`` in the extracted netlist.
+     - ``tc1=3.53e-3`` on every wiring resistor (680 on this tree).
+   * - No resistance on a wire that touches an npn13G2 (``X232 e1 e1 VSS VSS npn13g2 nx=1``), so
+       E1, E2, the core's return and the op-amp's bias net NQ are bare nodes.
+     - The estimate of ``layout/npn_paths.py`` from the GDS, inserted where those wires run: a join
+       and a head in series with R1, R2 and the bias strip, and the return between the core units'
+       emitters and VSS.
+   * - R1, R2 and the bias strip without ``postsim=1`` (``X121 e1 a__a_1859_4674t0 ... rppd
+       l=39.34u w=1u``), so the kit model keeps the contacts of both heads while the contacts at
+       their far end are extracted too.
+     - ``postsim=1`` on those three, and the contacts of the npn end from the estimate.
+
+The estimator reads the top cell's GDS with KLayout, takes the nets of Metal1 to Metal5 and Via1 to
+Via4 with the sheet and cut resistances of the kit's Magic extraction style (Metal1 0.110, Metal2
+to Metal5 0.088 ohm/sq, 9 ohm a via cut, 15 ohm a poly contact), and solves each path with
+KLayout's resistance extractor and a nodal solve. A join runs from the base and collector Metal1
+of every unit on its net, joined as one terminal, to the Metal1 over the resistor head's
+contacts, and the head is those contacts in parallel. The return runs from the emitter Metal1 over
+the emitter window of every core unit to the top cell's VSS pin. The estimator fails on a missing
+or garbled GDS, a terminal it cannot find, terminals that touch or are not joined, and a return
+above 5 ohm. Its figures on the GDS of issue 16 and of this tree are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Issue 16 (ohm)
+     - This tree (ohm)
+   * - E1 join, npn array to R1
+     - 20.968
+     - 18.936
+   * - E2 join, npn array to R2
+     - 17.972
+     - 20.106
+   * - Head of R1, R2 or the bias strip
+     - 5.000
+     - 5.000
+   * - NQ join, bias npn to its strip
+     - 53.031
+     - 53.031
+   * - Core return, emitters to the VSS pin
+     - 27.165
+     - 1.863
+
+The E1 and E2 joins are drawn alike from the bus ends to the heads (section 12), so the 1.17 ohm
+between them lies inside the npn array, where 432 Q1 units reach the E1 bus through 27 columns and
+54 Q2 units the E2 bus through 9. The NQ join is mostly a Metal3 trunk of the op-amp 0.5 um wide
+and 145 um long.
 
 The rppd array alone is extracted with capacitance only. With both arrays extracted with resistance, the
 operating point of the stab bench at tt and 27 and 125 C did not finish in the bench's gmin
@@ -387,9 +476,8 @@ The top cell ``bukref_bandgap`` places and wires the five cells (``tcl/bukref/to
 is worked out from the boxes that Magic gives for the cells and the pins that their tilers return,
 and a second Magic run paints it over the five cells read back read-only from their own GDS, so
 the sub-cells of the top cell are exactly the ones that sign-off checks alone. The cell is
-309.15 x 493.13 um, 152,451 um2 in the sign-off report. The placement is given below, read back
-from the GDS of ``bin/bukref layout`` on this tree with KLayout, and each cell's share is its own
-area in the same sign-off report over the top cell's.
+309.15 x 495.77 um, 153,267 um2 in the sign-off report. The placement is given below, read back
+from the GDS of ``bin/bukref layout`` on this tree with KLayout.
 
 .. list-table::
    :header-rows: 1
@@ -397,50 +485,69 @@ area in the same sign-off report over the top cell's.
    * - Cell
      - Lower left (um)
      - Orientation
-     - Share of the top cell's area
    * - bukref_opamp
      - (-0.70, -0.70)
      - as drawn
-     - 62.9 %
    * - bukref_startup
-     - (-0.84, 333.00)
+     - (-0.84, 341.00)
      - upside down
-     - 0.7 %
    * - bukref_qarray
-     - (41.72, 336.98)
+     - (41.72, 343.80)
      - as drawn
-     - 18.9 %
    * - bukref_rsil_row
-     - (241.49, 335.90)
+     - (256.62, 346.77)
      - as drawn
-     - 0.2 %
    * - bukref_rppd_array
-     - (246.99, 426.48)
+     - (242.12, 422.25)
      - upside down
-     - 2.1 %
 
 The op-amp stands at the bottom with its ports at the top of its trunks. Above it a channel of
 Metal4 tracks, one a net, joins the ports of all cells, and each port meets its track through a
-Metal3 riser and two Via3 cuts. The tracks lie, bottom up, in the order VDD, VSS, PB, VREF, A and B.
-VDD runs only from the left edge to the op-amp's VDD port, which lies left of the op-amp's inputs,
-so no riser of A or B passes under it, and the plan is refused if any wire of A, B, T, E1 or E2
-lies under a VDD wire (``bukref::top::check_plan``). The op-amp's output stage (MD at 245 to
-264 um, ML at 76 to 137 um in the op-amp's frame) lies more than 50 um below the channel. Inside
-the op-amp and the start-up, the cells' own trunks of A and B run near their VDD and VREF wiring,
-which the plan's check does not see (bukref design review, section 5, finding 23).
+Metal3 riser and two Via3 cuts. The tracks lie, bottom up, in the order VDD, VSS, the core's VSS
+return, PB, the op-amp's output, VREF, A and B. VDD runs only from the left edge to the op-amp's
+VDD port, which lies left of the op-amp's inputs, so no riser of A or B passes under it, and the
+plan is refused if any wire of A, B, T, E1 or E2 lies under a VDD wire
+(``bukref::top::check_plan``). Inside the op-amp and the start-up, the cells' own trunks of A and B
+run near their VDD and VREF wiring, which the plan's check does not see (bukref design review,
+section 5, finding 23).
 
 The start-up stands above the channel at the left, turned upside down so that its ports face the
 channel. The core stands beside it inside one substrate-tie ring to VSS. The npn array is at the
-left of the core, with the rsil row and the rppd array at its right, the rsil row level with the E2
-bus at the bottom and the rppd array, turned upside down, hanging from the E1 bus at the top. The
-joins of E1 and E2 are drawn alike: the Metal4 bus carried on by the same length, the same stack of
-two Via3 and two Via2 cuts down to Metal2, and the same Metal2 stub to the resistor's pin. The plan
-is refused if the two joins differ by more than 0.1 nm in any shape. VREF leaves the rppd array at
-its left side and drops in a Metal3 column between the npn array and the resistor cells. A and B
-leave it at its right side, each down a column of its own, and B of the rsil row joins B's column
-on Metal4 over the row. The npn array's left strap, the rppd array's VSS pin and the channel's VSS
-track meet the core's ring, and the rsil row's VSS pin meets the npn array's right strap.
+left of the core, with the rppd array, turned upside down, hanging from the E1 bus at the top and
+the rsil row standing on the E2 bus at the bottom. The core is wired as follows.
 
-Every via of the top cell's own wiring has two cuts. Only VDD, VREF and VSS are labelled in the top
-cell, as Metal4 pin shapes at its left edge. The op-amp's bias npn array labels its nets NQ and NA,
-so that no label of any cell names a net of the block other than its own.
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - E1, E2
+     - Each bus is carried on by the same reach past its end to a stack of two Via3 and two Via2
+       cuts, and a Metal2 stub runs from the stack to the cell's E1/join or E2/join pin, 1 um past
+       the bus, below it for E1 and above it for E2. The plan is refused unless the E2 join is the
+       E1 join mirrored about its bus to 0.1 nm.
+   * - A
+     - The A/sense tap of the rppd array to its own column down to the A track.
+   * - B
+     - The B/sense tap of the rsil row to its own column between the npn array and the rsil row,
+       down to the B track, which the op-amp's non-inverting input and the start-up also reach.
+       Rb's join runs from the rppd array's B/join pin to the rsil row's B/join pin on Metal2
+       2 um wide and reaches no track.
+   * - VREF
+     - The VREF/sense tap of the rppd array to its own column down to the VREF track, which alone
+       reaches the block's VREF pin. The rppd array's VREF track is the force line, down a column
+       of its own to the output track, which the op-amp's output and the start-up's gate also
+       reach.
+   * - Core return
+     - A Metal3 strap 6 um wide over the npn array's left dummy column, joined to every unit row's
+       Metal2 rail, which holds the emitters, by a Via2 array of its own, down through the ring to
+       the core's VSS return track, with a Via3 array at the track. That track meets the VSS track
+       only at the VSS pin, which spans both.
+   * - VSS
+     - The ring to the VSS track by a stack of two Via1 and two Via2 cuts at the ring's corner. The
+       rppd array's VSS pin, which returns Rp, meets the ring. The rsil row's VSS pin meets the npn
+       array's right strap.
+
+Every via of the top cell's own wiring has two cuts or more. Only VDD, VREF and VSS are labelled in
+the top cell, as Metal4 pin shapes at its left edge. The op-amp's bias npn array labels its nets NQ
+and NA, so that no label of any cell names a net of the block other than its own.

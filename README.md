@@ -119,7 +119,9 @@ matched pairs in common centroid) and the start-up (`bukref_startup`) in Magic f
 in `layout/leaf/`, each as a cell of its own that sign-off checks alone. A second Magic run reads
 the five back from their GDS and places and wires them into the top cell `bukref_bandgap`, which
 sign-off extracts with its wiring's resistance and capacitance, and on which every specification
-row is judged. `checks/` holds the project's own KLayout scripts for the latch-up rule LU.b and the
+row is judged. The op-amp senses A and B, and the VREF pin senses VREF, at the heads of R1, R2 and
+Rs by taps of the resistor cells that carry no current, and the core's emitters return to the VSS
+pin on a strap and a track of their own. `checks/` holds the project's own KLayout scripts for the latch-up rule LU.b and the
 wide-line spacing rules, which `make test` runs on every built GDS. The arrays and the top cell are
 described in Layout of the arrays, under `doc/`. The layout step also writes the npn
 array's schematic into `build/netlist/`, and sign-off compares it with the committed
@@ -133,10 +135,14 @@ obstruction on each layer that the cell uses. The step fails if a port of the ce
 `build/netlist/bukref_bandgap.spice` has no PIN, and sign-off compares `build/lef/` with the
 committed `lef/`. The step writes the LEF of the top cell `bukref_bandgap`. It then takes
 sign-off's extraction of the top cell with its wiring's resistance (`signoff extract` on
-`signoff/extract.toml`), joins the pieces of VDD and of VSS, whose meshes hold 10,143 of its
-10,854 wiring resistors, and writes `build/pex/bukref_bandgap.spice`, which
-`signoff/bandgap.toml` names as the top cell's extracted netlist. Every other net keeps its
-wiring. Layout of the arrays, section 6, gives the figures of that choice.
+`signoff/extract.toml`), joins the pieces of VDD and of VSS, whose meshes hold most of its
+wiring resistors, and writes `build/pex/bukref_bandgap.spice`, which `signoff/bandgap.toml`
+names as the top cell's extracted netlist. Every other net keeps its wiring. The step adds what
+sign-off's extraction leaves out: the kit's wiring TC on every wiring resistor, `postsim=1` on
+R1, R2 and the op-amp's bias strip, and the wiring of the npn nets and the core's ground return,
+which `layout/npn_paths.py` estimates from the GDS with KLayout and which fails above 5 ohm of
+return. Layout of the arrays, section 6, gives the figures, and `signoff/pending` names each
+stand-in.
 
 ## 3 Tools
 
@@ -148,7 +154,7 @@ bukref needs the tools below on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ih
 | Python 3 with NumPy | the independent box-method evaluation in the tests |
 | ngspice | kit characterisation and benches |
 | Magic | leaf cells, tiling, GDS and LEF |
-| KLayout | the kit's DRC deck and the project's own rule scripts |
+| KLayout | the kit's DRC deck, the project's own rule scripts and the estimate of the npn wiring (Python module `klayout`) |
 | Netgen | LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
 
