@@ -150,6 +150,43 @@ The extracted rsil row adds 21 ohm of contacts and wiring in series with R2, whi
 not yet hold (the prediction row). That wiring is the likely cause of the larger miss where the
 resistor and HBT corners part, but no run has separated it from the rest of the extraction.
 
+The tc bench was run again at the four crossings on the extracted block of issue 24, whose core
+senses its heads and whose netlist holds the kit's wiring TC and the npn wiring (Layout of the
+arrays, section 6), by ``signoff sim signoff/crossings.toml tc --corner CROSSING --samples 0``.
+Only the tc bench was run again. The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vref_27c (V)
+     - tc_box_ppm
+     - regulation_misses
+     - model_err_mv
+   * - slow_cold
+     - 1.2075
+     - 28.32
+     - 0
+     - 10.53
+   * - fast_hot_low
+     - 1.1966
+     - 9.38
+     - 0
+     - 4.73
+   * - res_bcs_hbt_wcs
+     - 1.2128
+     - 41.28 (limit 40)
+     - 0
+     - 17.30
+   * - res_wcs_hbt_bcs
+     - 1.1910
+     - 21.40
+     - 0
+     - 11.65
+
+The crossing of bcs resistors with wcs HBTs still misses the 40 ppm/C, by 1.28 ppm/C, and stands in
+signoff/pending.
+
 3 Results on the schematic
 ==========================
 

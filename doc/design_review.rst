@@ -361,9 +361,9 @@ eased. The findings are given below with their state.
      - high
      - A VSS track of the core's own, joined to the op-amp's only at the pin, with via arrays of
        four or more cuts, and the return resistance held in the simulated netlist.
-     - Open. It stands in signoff/pending as ``bukref:core_ground_return``, with the tool's
-       limitation as its reason, and comes with issue 17, which holds the layout's parasitics
-       in the sizing.
+     - Fixed in issue 24 (section 7, finding 34). The core's own strap and track give 1.863 ohm
+       by ``layout/npn_paths.py``, which the views step inserts between the core units' emitters
+       and VSS. Row bukref:npn_wiring names the stand-in.
    * - 20
      - E1 and E2 carry no wiring resistance in either netlist, so the joins drawn alike in the
        top cell are not compared inside the cells. By an estimate from the GDS E1 has 18 to 27 ohm and E2
@@ -371,15 +371,18 @@ eased. The findings are given below with their state.
      - medium
      - The same column pitch, cuts per unit of current and pin wiring on both paths, and both
        paths in the simulated netlist.
-     - Open, with issue 17 (prediction after extraction).
+     - Fixed in issue 24 (section 7, finding 33). The E joins are drawn alike from the bus ends
+       to the heads, and the estimate (E1 18.94, E2 20.11 ohm) is in the simulated netlist.
    * - 21
      - The rppd array keeps capacitance only, and 14.7 ohm of E1 wiring lies in the dVBE loop
        (-0.78 mV and -2.2 ppm/C at tt by estimate), its heads' contact wiring is in neither the
        model nor the netlist (+0.37 mV), and VREF's 11.8 ohm carries the core current (+0.19 mV).
      - medium
      - Resistance on E1 and VREF in the rppd array, or the trial run's values lumped in.
-     - Open, with issue 17. Section 6 of Layout of the arrays gives the reason for capacitance
-       only, the stab bench's operating point of issue 11.
+     - Fixed in issue 24. In the top cell's extraction E1 inside the rppd array is part of the
+       estimated E1 join, the heads are counted once (section 7, finding 36), and VREF is sensed
+       at the head of Rs, so its force line lies inside the loop. The rppd array alone keeps
+       capacitance only, for the stab bench (Layout of the arrays, section 6).
    * - 22
      - Vias with one cut remain inside the cells on core and supply nets: the driver MD reaches
        VREF through one Via3, the Miller capacitor connects through one Via4, each ML strap has
@@ -409,7 +412,8 @@ eased. The findings are given below with their state.
        by 1.7 mV.
      - low
      - Shorten the B join or size R2 with it.
-     - Open. Row prediction stands in signoff/pending with 3.41 mV, and comes with issue 17.
+     - Fixed in issue 24. The op-amp senses B at the head of R2, the B join is 24.10 ohm by a
+       nodal solve outside CI, and row prediction is met with 1.23 mV at tt with the stand-ins.
 
 The reviewer found sound that joining the pieces of VDD and VSS changes VREF by 34 to 39 uV, line
 regulation by at most 1 uV, PSRR at 1 kHz by at most 0.02 dB and the supply current by 5 nA at tt;
@@ -542,5 +546,7 @@ arrays, section 6, are counted only where a figure says "with the stand-ins".
        45.40 ppm/C.
      - high
      - None here. Issue 18 widens the margin.
-     - Open, row bukref:tc_box_mc_draw. DRAW_AFTER_REVIEW
+     - Open, row bukref:tc_box_mc_draw. The same draw on the block of issue 24 with the stand-ins
+       gave 2 of 80 over 40 ppm/C: 20067 at 48.33 and 20037 at 43.30 ppm/C, with a sigma of VREF
+       of 7.02 mV.
 

@@ -761,6 +761,16 @@ Newton with a limit of 2000 iterations ran for 200 s without converging, with no
 still moving, and the deck converged only once gmin stepping was allowed, which met the NaN
 again. The route is not taken until that case is understood.
 
+With the resistor cells' sense taps of issue 24, the stab bench at fast and 125 C (0 and 100 pF)
+hung in a sign-off pass: gmin stepping, true gmin stepping and source stepping failed, ngspice
+named the emitter and base of a dummy npn in the array as singular, and the transient fallback ran
+past 2 minutes. On the 18 decks of that pass, run once outside CI with a time-out of 150 s, a gmin
+of 1e-9 S converged in all 18 but moved pm_deg by up to 2 deg, the default gmin and a deck without
+``.nodeset`` each hung at fast and -40 C, and a shunt of 10 Gohm on every node (``rshunt=1e10``)
+with the gmin of 1e-10 S converged in all 18, in 5 to 17 s, within 0.25 deg of the 16 decks that
+had converged with 1 Tohm. The stab bench now shunts every node with 10 Gohm, at most 0.36 nA
+from a node at 3.6 V, and the sign-off run of issue 24 gave 65.45 to 84.89 deg.
+
 
 14 Stretch rows and area on the extracted block
 ===============================================
@@ -770,7 +780,10 @@ rows on the extracted top cell. Its line rows had no value, for the reason that 
 the tc and start-up benches and the layout have not changed since. startup_time is met: 43.36 us
 at slow and -40 C against 50 us, with 25.85 us the fastest of the six runs. tc_box_stretch is
 missed: 10.19 ppm/C at tt against 5 ppm/C (the typical row, 15 ppm/C, is met). area is missed:
-the bounding box of ``bukref_bandgap`` is 152,451 um2 against 50,000 um2. The cells' own boxes, from the same run,
+the bounding box of ``bukref_bandgap`` is 152,451 um2 against 50,000 um2. On the block of issue
+24, with the core sensed at its heads and the stand-ins of Layout of the arrays, section 6, its
+sign-off run gives 7.83 ppm/C for tc_box_stretch and 153,267 um2 for area, both still missed. The
+cells' own boxes, from the run of e7f7dc3,
 share it as below; the rest is the wiring channel, the core's tie ring and the spacing between
 cells.
 
